@@ -1,0 +1,44 @@
+# Latch comparator schematic
+source [file join [file dirname [info script]] schematic.tcl]
+set d vdd
+set g vss
+
+foreach name {inp2 inn2 inp1 inn1 sel strobe} {
+    pin in $name
+}
+pin out dec
+pin out decb
+pin inout vdd
+pin inout vss
+
+group "Input multiplexer"
+inverter isel sel selb 0.5 1 $d $g
+tgate t2p inp2 mp selb sel 1 2 $d $g "OTA2 side, sel low"
+tgate t2n inn2 mn selb sel 1 2 $d $g
+tgate t1p inp1 mp sel selb 1 2 $d $g "OTA1 side, trim mode"
+tgate t1n inn1 mn sel selb 1 2 $d $g
+
+group "StrongARM core"
+mos nfet_01v8 mtail 6 0.15 2 tail strobe $g $g "tail switch"
+mos nfet_01v8 minp 12 0.5 4 xp mp tail $g "6 um2 each for offset"
+mos nfet_01v8 minn 12 0.5 4 xn mn tail $g
+mos nfet_01v8 mlatp 4 0.5 2 on op xp $g "2 um2, second offset term"
+mos nfet_01v8 mlatn 4 0.5 2 op on xn $g
+mos pfet_01v8 mloadp 4 0.5 2 on op $d $d "2 um2"
+mos pfet_01v8 mloadn 4 0.5 2 op on $d $d
+mos pfet_01v8 mreson 2 0.15 1 on strobe $d $d "precharge while strobe low"
+mos pfet_01v8 mresop 2 0.15 1 op strobe $d $d
+mos pfet_01v8 mresxp 2 0.15 1 xp strobe $d $d
+mos pfet_01v8 mresxn 2 0.15 1 xn strobe $d $d
+
+group "Set-reset latch and output buffers"
+inverter ion on onb 0.5 1 $d $g "equal loads on both core outputs"
+inverter iop op opb 0.5 1 $d $g
+nor2 iq opb qb q 1 2 $d $g "holds the decision through reset"
+nor2 iqb onb q qb 1 2 $d $g
+inverter idec1 q decn 1 2 $d $g
+inverter idec2 decn dec 3 6 $d $g "about 100 fF load"
+inverter idecb1 qb decbn 1 2 $d $g
+inverter idecb2 decbn decb 3 6 $d $g
+
+write_schematic [lindex $argv 0]
