@@ -1,0 +1,125 @@
+#!/usr/bin/env tclsh
+# Abetrim trim and hold
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts trim_figures.tcl]
+
+# The tester trims at room temperature and the nominal supply
+set testerTemp 27
+set testerVdd 1.8
+
+# Cg over Cs1, 13.09 fF over 501.2 fF in the kit's MIM model at tt, area and perimeter
+set resonatorRatio 0.0261
+
+proc give_up {message} {
+    puts stderr "trim bench cannot run: $message"
+    exit 1
+}
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+foreach name {DIR HEADER NETLIST} {
+    if {![info exists env(SIGNOFF_$name)] || $env(SIGNOFF_$name) eq ""} {
+        give_up "SIGNOFF_$name is not set; run the bench through signoff"
+    }
+}
+if {[auto_execok ngspice] eq ""} {
+    give_up "ngspice is not installed"
+}
+set work $env(SIGNOFF_DIR)
+set image [file join $root build logic trim_search.vvp]
+if {![file exists $image]} {
+    give_up "$image is missing; run make build"
+}
+
+# Link the logic image under a short lowercase name, since ngspice lowercases sim_args
+set link [file join $work trim_search.vvp]
+file delete $link
+file link -symbolic $link $image
+
+# Write the macro's levels with the linked image
+set levels {}
+foreach line [split [read_file [file join $root spice abetrim.spice]] \n] {
+    if {[regexp {^\.include\s+(\S+)} $line -> included]} {
+        set text [read_file [file join $root $included]]
+        if {[file tail $included] eq "trim_logic.spice"} {
+            set count [regsub -all {"\$ROOT/build/logic/trim_search\.vvp"} $text {"./trim_search.vvp"} text]
+            if {$count != 1} {
+                give_up "$included names the logic image $count times, not once"
+            }
+        }
+        append levels $text \n
+    } else {
+        append levels $line \n
+    }
+}
+write_file [file join $work levels.spice] $levels
+
+# Run one deck in the work folder, echo its log, and return the log
+proc simulate {name body header params} {
+    global env work
+    set lines [split $body \n]
+    set deck [join [list [lindex $lines 0] $header ".include \"$env(SIGNOFF_NETLIST)\"" \
+        ".include \"levels.spice\"" {*}$params {*}[lrange $lines 1 end]] \n]
+    write_file [file join $work $name.sp] $deck
+
+    puts "== ngspice $name"
+    set status [catch {exec ngspice -b -o $name.log $name.sp >@stdout 2>@stderr} message]
+    set log [read_file [file join $work $name.log]]
+    puts $log
+    if {$status} {
+        give_up "ngspice $name failed: $message"
+    }
+    foreach line [split $log \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\b|Timestep too small|Unable to open input file} $line]} {
+            give_up "ngspice $name: [string trim $line]"
+        }
+    }
+    return $log
+}
+
+cd $work
+set header [read_file $env(SIGNOFF_HEADER)]
+
+# Search at the tester's conditions, with this corner's process and mismatch sample
+if {[catch {trimfig::header_at $header $testerTemp $testerVdd} testerHeader]} {
+    give_up $testerHeader
+}
+set log [simulate search [read_file [file join $root benches trim_search.sp]] $testerHeader {}]
+if {[catch {
+    set code [trimfig::code_value [trimfig::figure $log trim_code]]
+    set done [trimfig::figure $log done_read]
+} message]} {
+    give_up "search: $message"
+}
+puts "search at $testerTemp C and $testerVdd V found code $code, done $done"
+
+# Hold the code on the static pins at the corner
+set params {}
+set bit 0
+foreach value [trimfig::code_bits $code] {
+    lappend params ".param code_b[incr bit]=$value"
+}
+set log [simulate hold [read_file [file join $root benches trim_hold.sp]] $header $params]
+if {[catch {
+    set ota [trimfig::figure $log ota_offset_mv]
+    set latch [trimfig::figure $log latch_threshold_mv]
+    set offset [trimfig::input_offset $ota $latch $resonatorRatio]
+} message]} {
+    give_up "hold: $message"
+}
+
+puts "trim_code = $code"
+puts "latch_share_mv = [format %.4f [expr {$resonatorRatio * $latch}]]"
+puts "offset_mv = [format %.4f $offset]"
