@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each row gives the failing case they showed, its severity, the fix taken into the plan and the test or run in this project that covers it. Rows 10 to 12 come from a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the summing nodes at mid-rail (0.855 V at ss_cold, 1.71 V), a pfet_01v8 pair needs about 1.2 V of Vsg, so its source would sit above the rail and both OTAs are cut off.
+     - high
+     - Summing nodes at vcmi = 0.4 V from a second divider tap; pfet_01v8_lvt pair in its own n-well; at least 0.25 V of tail headroom at ss_cold.
+     - ``ota1_loop`` and ``ota2_loop`` at ss_cold print ``tail_headroom_v``; rows ota1_pm and ota2_pm at ss_cold.
+   * - 2
+     - The SC CMFB control node and the summing nodes touch only capacitors and gates, so the .ac operating point is singular and ngspice silently falls back to an arbitrary bias.
+     - high
+     - A clocked transient settles those nodes, .ac holds each at its settled value through a fixture inductor, and the run fails with an ``Error:`` line when the output common mode is more than 20 mV from vcm.
+     - ``ota1_loop`` and ``ota2_loop``; the model's .noise run when it is built.
+   * - 3
+     - In phase 1 OTA1 holds through Ci1 while driving Cs2, with a higher feedback factor (0.87 against 0.71), so crossover is about 30 % higher and 60 degrees becomes about 53 degrees.
+     - medium
+     - ``ota1_loop`` measures both phase configurations and prints the worse figure of each.
+     - ``ota1_loop``, rows ota1_ugf and ota1_pm.
+   * - 4
+     - Moving the code with alterparam and reset skips the section 8 flip, the code and latch multiplexers and OTA1 leaving saturation; a bench that holds trim_en high reads the trim-mode residual, up to 0.96 mV at ss_hot.
+     - medium
+     - The production sequence runs in one transient: start-up, trim, a bench register capturing trim_result and driving trim_code while trim_en falls, then conversion or the offset read.
+     - ``modulator`` and ``trim`` (its first transient).
+   * - 5
+     - Strobe and capture on the same edge capture the previous decision; with the capture one edge later the seventh decision misses the 112-clock window, leaving bit 7 at its trial value (up to 1.5 mV at ss_hot).
+     - high
+     - Strobe on the rising edge of a step's 16th clock, capture on its falling edge, next step on the following rising edge.
+     - The logic's Icarus bench reads the result at the 113th rising edge; ``trim`` and ``modulator`` read it there.
+   * - 6
+     - Comparing with the lower bits at -1 tests the bottom edge of the upper sub-range, so a wrong keep is never recovered (0.3 mV wrong at bit 2 gives 0.84 mV at ss_hot).
+     - medium
+     - For bits 1 to 3 the trial sets the lower bits to the fixed pattern nearest -w_k, so the latch compares at the centre of the overlap.
+     - The logic's Icarus bench forces wrong decisions of both signs at bits 1 to 3.
+   * - 7
+     - The planned loop without a resonator gives 54.8 to 55.1 dB at -6 dBFS and OSR 32, leaving 1 dB for every circuit error and no way to the 57 dB stretch row.
+     - medium
+     - A resonator branch g = 0.0064 from OTA2's output into integrator 1 (58.3 to 58.8 dB) and an SNDR budget split into quantization, thermal and circuit parts.
+     - The ``model`` bench (not built yet, listed in ``signoff/pending``).
+   * - 8
+     - With ordinary 10 um2 devices the NMOS sinks and PMOS sources add 2.3 and 1.9 mV to the pair's 2.4 mV, so the range covers 4.9 sigma instead of 6.
+     - medium
+     - A 3.0 mV budget: pair at least 12 um2, sinks at least 30 um2, sources at least 24 um2.
+     - ``trim_range`` with 30 mismatch samples (untrimmed_sigma) and the goal range_sigmas.
+   * - 9
+     - The five DC inputs of model_dc in one run need 26 minutes, the planted faults were not counted, and a fault aimed at trimmed_offset alone costs 96 core-minutes.
+     - medium
+     - model_dc runs five decks in parallel; faults aim at short rows; the total is recounted.
+     - CI wall time, recorded in the README with the run that made it.
+   * - 10
+     - A code found on the tester at 27 C is used over -40 to 85 C, but the correction I_lad/gm1 moves with gm1; a 10 % move shifts a 9 mV correction by 0.9 mV, while a bench that searches afresh at every corner never sees it.
+     - medium
+     - The ``trim`` bench searches at 27 C and 1.8 V in the corner's process and mismatch sample, then holds the code on the static pins and reads the offset at the corner's temperature and supply. The co-simulated logic can't be started again after ngspice's ``reset``, so these are two decks of one command bench, and both draw the same mismatch sample (checked at tt, where the two reads agree within 1 uV).
+     - ``trim``, row trimmed_offset at every corner. The row misses at ss_cold and ff_cold because the ladder current does not track gm1 yet (see ``signoff/pending``).
+   * - 11
+     - The loop centres OTA2's output on the latch threshold, so a 20 mV latch offset reaches integrator 1 through Cg as g/a1 = 0.0256 of it (0.51 mV at the input), which neither the trim nor its offset read sees.
+     - medium
+     - The second deck of ``trim`` forces the latch inputs through a ramp of 1 mV a clock, up and down, and takes the threshold from the decisions. The figure adds Cg/Cs1 = 0.026 times that threshold to the OTA offset, with the sign of the loop, for the same mismatch sample.
+     - ``trim``, row trimmed_offset; the latch is not yet sized to the 4 mV that the budget asks for at ss_hot (see ``signoff/pending``).
+   * - 12
+     - A read exactly 112 clocks after trim_en coincides with the capture of the last bit, so a tester strobing on that edge can store bit 7 at its trial value.
+     - high
+     - The read point is the 113th rising edge after trim_en rises, with trim_en still high and the result held.
+     - ``trim`` and ``modulator`` read there; the logic's Icarus bench checks the result there.

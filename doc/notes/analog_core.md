@@ -1,0 +1,56 @@
+# Analog core: first-cut failures
+
+## Output common mode set by the bias replica
+
+The SC CMFB settles the sink gates at vbn plus the output common-mode error, so vbn must be the gate voltage at which the sinks balance the PMOS currents. With a plain replica (a PMOS at vbp feeding an NMOS diode) the output common mode of OTA1 was 28 mV low at tt and 66 mV high at ss_cold. The replica devices saw drain voltages far from those in the OTA, and because only half of each sink was then driven by cmfb, a vbn error appeared twice at the outputs. The replica branch in `bias` now has a PMOS and an NMOS cascode, so MPR and MNB sit at the source and folding-node voltages of the OTA, and MNB was resized to 1.8 um. The error that remained after this change is described under the ota1_loop check below.
+
+## Slow CMFB start-up at ss_cold
+
+With the switched capacitor at a quarter of the sense capacitor, the output common mode of OTA1 was still moving by 18 mV between 4 and 6 us after `en` rose at ss_cold. The switched capacitor is now two thirds of the sense capacitor (5 by 5 um against 6 by 6 um), and the common mode settles within about 4 us at ss_cold. The ratio was not the real limit, as the section on the CMFB switches below shows.
+
+## Common-mode check of ota1_loop at ff_cold
+
+At ff_cold, ota1_loop printed its error line because the output common mode at the operating point of the .ac runs was 24.6 mV from vcm (13.9 mV at tt). The operating point was not at fault. The clocked transient of ota1_loop settles at the same value to within 0.15 mV, and the trim_range transient gives 14.1 mV at tt and 24.6 mV at ff_cold once the common mode is taken as (outp + outn)/2. The lower figures quoted before came from v(outp) alone, which includes half of the differential offset. trim_range now prints the true common-mode error.
+
+The error was real and came from the bias replica. In the steady state the SC CMFB makes the output common-mode error equal to cmfb - vbn, and because only half of each sink was on cmfb, a replica error in vbn was doubled at the outputs. Every sink half of ota1 and ota2 is now driven from cmfb, while vbn still sets the precharge of the switched capacitors. The operating-point errors from ota1_loop and ota2_loop (schematic) are listed below in mV, with the range over phases and codes. The CMFB phase margin stays above 74 degrees.
+
+| Corner | ota1_loop before | ota1_loop now | ota2_loop before | ota2_loop now |
+|---|---|---|---|---|
+| tt | 14.0 | 7.3 to 7.4 | -5.7 | -2.7 |
+| ss_cold | | 4.9 to 5.8 | -14.7 | -7.1 |
+| ss_hot | | 1.0 to 1.2 | -19.5 | -9.9 |
+| ff_cold | 24.6 | 13.2 to 13.3 | 7.0 | 4.2 |
+
+Both loop benches now settle for 6 us instead of 4 us and print the transient and operating-point errors side by side, so you can see that the .op reproduces the transient. The 20 mV check itself is unchanged.
+
+After this change the common mode of ota1 started up slowly at ss_cold. The cause and the fix are described in the next section.
+
+## CMFB switches dead at mid-rail at ss_cold
+
+With every sink half on cmfb, the output common mode of OTA1 was still 54 mV off at 2 us after `en` rose at ss_cold and within 1 mV only after about 5 us, so the code-0 window of trim_range was not settled. The larger gate capacitance on cmfb was not the main cause. During the share phase cmfb moved by only a fraction of a millivolt against an expected step of several tens of millivolts, because the CMFB switches pass vcm and vbn (0.86 and 0.90 V at ss_cold), where the standard-threshold transmission gates barely conduct at 1.71 V and -40 C. Every CMFB switch of ota1 and ota2 is now a low-threshold pair (nfet_01v8_lvt 0.5/0.15, pfet_01v8_lvt 1/0.35), and the reset of cmfb to vss while `en` is low is unchanged.
+
+The figures below come from the schematic, with runs of `signoff sim` at the corner given.
+
+| Bench | Corner | Result |
+|---|---|---|
+| startup | ss_cold | settle_us = 0.79 (was over 5 us), CM error at 8 us 5.6 mV (OTA1) and 6.6 mV (OTA2) |
+| trim_range | ss_cold | CM within 0.1 mV of its final value 1.1 us after `en` |
+| trim_range | ff_cold | CM within 0.1 mV of its final value 1.1 us after `en` |
+| ota1_loop | tt, ss_cold, ff_cold | CM error 3.5 to 3.6, 3.6 to 3.7 and 5.0 to 5.1 mV, cm_pm_deg 80.0, 77.6 and 81.9 |
+| ota2_loop | tt, ss_cold, ff_cold | CM error -6.5, -6.5 and -4.1 mV, cm_pm_deg 75.9, 76.8 and 77.1 |
+
+Because the common mode now settles within about 1.1 us, trim_range reads code 0 from 1.9 to 1.95 us and code 127 from 2.9 to 2.95 us, and the transient stops at 3 us instead of 4 us. The deck also prints the common-mode error in the code-127 window.
+
+## Loop-gain method check
+
+The .ac loop break of ota1_loop (voltage and current injection at the OTA inputs, combined as T = (Tv Ti - 1)/(Tv + Ti + 2)) was checked in a scratch copy in which the OTA was replaced by a behavioural model with known gm, output resistance, load, input capacitance and a second pole, and the integrator load was made of ideal capacitors. The hand result is T = gm beta Ro/((1 + s Ro Ceff)(1 + s/p2)), where beta = Ci/(Ci + Csum) and Ceff = CL + Cs2 (phase 1 only) + Ci Csum/(Ci + Csum). Csum is the capacitance at the summing node (Cg, the input capacitance, and Cs1 in phase 2 only).
+
+| Model (gm, Ro, CL, second pole, input C) | Phase | UGF measured / hand (MHz) | PM measured / hand (deg) |
+|---|---|---|---|
+| 2.5 mS, 500 kOhm, 0.5 pF, 600 MHz, 0.15 pF | 1 | 352.29 / 352.24 | 59.65 / 59.64 |
+| same | 2 | 272.71 / 272.62 | 65.65 / 65.63 |
+| 2 mS, 200 kOhm, 0.3 pF, 300 MHz, 0.3 pF | 1 | 255.44 / 255.38 | 49.82 / 49.81 |
+| same | 2 | 210.88 / 210.87 | 55.16 / 55.14 |
+
+The method agrees with the hand result to within 0.03 % in UGF and 0.02 degrees in phase margin, so the benches were left as they were. The voltage ratio Tv alone would read the UGF 8 to 16 % high, because the input capacitance loads the break point.
+

@@ -1,0 +1,15 @@
+# Trimmed offset at the cold corners
+
+The trim bench searches at 27 C and 1.8 V, as the tester does, and then holds the code on the static pins at the corner. In the CI run of commit 90d6ff7, mismatch sample 7 read 1.33 mV at ss_cold and 1.34 mV at ff_cold against the specification's 1 mV. Every other sample stayed within 0.48 mV at tt, ss_cold and ss_hot, and within 0.28 mV at ff_cold.
+
+The terms of sample 7 add up as follows:
+
+| Term | ss, 27 C (search) | ss_cold | ff, 27 C (search) | ff_cold |
+|---|---|---|---|---|
+| OTA1 offset with the held code | 0.29 mV | 0.73 mV | 0.65 mV | 1.16 mV |
+| Latch threshold | | -21.9 mV | | -6.0 mV |
+| Latch share through Cg, 0.026 of the threshold | | 0.57 mV | | 0.16 mV |
+
+The sample needs code 40, so its untrimmed offset is one of the largest of the eight. The correction I_lad/gm1 moves with temperature because the ladder current follows the bias current while gm1 of the input pair does not, so a large correction drifts by about 0.45 to 0.5 mV between 27 C and -40 C. The StrongARM latch was sized for speed only, and its threshold spreads far more at -40 C than at 85 C (21.9 mV against 10.5 mV in the same sample).
+
+The fix is in two parts and is not made yet. The latch input and latch pairs must be sized so that the threshold stays near 4 mV at the extreme corners, and the ladder current must track gm1 over temperature, for example from a replica of the input pair. The row stays in `signoff/pending` with this figure until then.
