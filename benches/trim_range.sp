@@ -31,7 +31,7 @@ rb7 codex b7 100
 rs8 dvdd s8 100
 
 xbias iref en vbp vbpc vbnc vbn vcm vcmi vdd 0 bias
-xcore inp inn outp outn b1 b2 b3 b4 b5 b6 b7 s8 vcm vbp vbpc vbnc vbn c1 c1b c2 c2b en vdd 0 trimcore
+xcore inp inn outp outn b1 b2 b3 b4 b5 b6 b7 s8 vcm vbp vbpc vbnc vbn vbp c1 c1b c2 c2b en vdd 0 trimcore
 
 * unity-gain fixture; each output returns to the opposite input shifted by vcm - vcmi
 einn inn 0 vol='v(outp)-v(vcm)+v(vcmi)'
