@@ -21,7 +21,7 @@ rc1b c1bx c1b 50
 rc2 c2x c2 50
 rc2b c2bx c2b 50
 
-xbias iref en vbp vbpc vbnc vbn vcm vcmi vdd 0 bias
+xbias iref en vbp vbpc vbnc vbn vbl vcm vcmi vdd 0 bias
 xota inp inn outp outn vcm vbp vbpc vbnc vbn c1 c1b c2 c2b en vdd 0 ota2
 
 * loop break at the OTA inputs: series voltage and shunt current injection

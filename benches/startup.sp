@@ -45,8 +45,19 @@ rcm2 cm2 cm2f 100k
 ccm2 cm2f 0 1p
 
 .control
-save v(cm1f) v(cm2f) v(xdut.vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+save v(xdut.xbias.gb) v(cm1f) v(cm2f) v(xdut.vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 tran 1n 8u
+
+* start of the constant-gm core: its mirror gate within 5 % of its final value
+meas tran core_gate find v(xdut.xbias.gb) at=8u
+let core_band = 0.95 * core_gate
+meas tran t0 when v(xdut.xbias.gb)=core_band rise=1
+let core_start_us = (t0 - 100n) * 1e6
+if core_gate < 0.3
+  echo "Error: the constant-gm core stayed off"
+else
+  print core_start_us
+end
 
 * time after en of the last entry into a 20 mV band
 meas tran cm1_end find v(cm1f) at=8u

@@ -8,9 +8,6 @@ source [file join $root scripts trim_figures.tcl]
 set testerTemp 27
 set testerVdd 1.8
 
-# Cg over Cs1, 13.09 fF over 501.2 fF in the kit's MIM model at tt, area and perimeter
-set resonatorRatio 0.0261
-
 proc give_up {message} {
     puts stderr "trim bench cannot run: $message"
     exit 1
@@ -69,7 +66,13 @@ write_file [file join $work levels.spice] $levels
 # Run one deck in the work folder, echo its log, and return the log
 proc simulate {name body header params} {
     global env work
-    set lines [split $body \n]
+    set lines {}
+    foreach line [split $body \n] {
+        # levels.spice holds the hand-written levels already
+        if {![regexp {^\.include\s+"?spice/} $line]} {
+            lappend lines $line
+        }
+    }
     set deck [join [list [lindex $lines 0] $header ".include \"$env(SIGNOFF_NETLIST)\"" \
         ".include \"levels.spice\"" {*}$params {*}[lrange $lines 1 end]] \n]
     write_file [file join $work $name.sp] $deck
@@ -105,21 +108,54 @@ if {[catch {
 }
 puts "search at $testerTemp C and $testerVdd V found code $code, done $done"
 
-# Hold the code on the static pins at the corner
+# Hold the code on the static pins at the corner and read OTA1's offset
 set params {}
 set bit 0
 foreach value [trimfig::code_bits $code] {
     lappend params ".param code_b[incr bit]=$value"
 }
 set log [simulate hold [read_file [file join $root benches trim_hold.sp]] $header $params]
-if {[catch {
-    set ota [trimfig::figure $log ota_offset_mv]
-    set latch [trimfig::figure $log latch_threshold_mv]
-    set offset [trimfig::input_offset $ota $latch $resonatorRatio]
-} message]} {
+if {[catch {set ota [trimfig::figure $log ota_offset_mv]} message]} {
     give_up "hold: $message"
 }
 
+# Read the latch threshold at the corner
+set log [simulate latch [read_file [file join $root benches latch_threshold.sp]] $header {}]
+if {[catch {
+    set latch [trimfig::figure $log latch_threshold_mv]
+    set delay [trimfig::figure $log strobe_delay_ns]
+} message]} {
+    give_up "latch: $message"
+}
+
+# Measure Cg over Cs1 at the corner, from sc1's capacitors in the netlist
+if {[catch {
+    lassign [trimfig::resonator_capacitors [read_file $env(SIGNOFF_NETLIST)]] sampling resonator
+} message]} {
+    give_up "resonator ratio: $message"
+}
+set body "Abetrim resonator ratio\n"
+set index 0
+foreach {group node} [list $sampling top_s $resonator top_g] {
+    foreach size $group {
+        lassign $size width length
+        append body "xc[incr index] $node 0 sky130_fd_pr__cap_mim_m3_1 W=$width L=$length MF=1\n"
+    }
+}
+append body "vs top_s 0 dc 0 ac 1\nvg top_g 0 dc 0 ac 1\n.control\nset num_threads=1\nac lin 1 1meg 1meg\n"
+append body "let resonator_ratio = imag(i(vg)) / imag(i(vs))\nprint resonator_ratio\n.endc\n.end\n"
+set log [simulate ratio $body $header {}]
+if {[catch {set ratio [trimfig::figure $log resonator_ratio]} message]} {
+    give_up "resonator ratio: $message"
+}
+if {[catch {set offset [trimfig::input_offset $ota $latch $ratio]} message]} {
+    give_up $message
+}
+
 puts "trim_code = $code"
-puts "latch_share_mv = [format %.4f [expr {$resonatorRatio * $latch}]]"
+puts "ota_offset_mv = [format %.4f $ota]"
+puts "latch_threshold_mv = [format %.4f $latch]"
+puts "strobe_delay_ns = [format %.3f $delay]"
+puts "resonator_ratio = [format %.5f $ratio]"
+puts "latch_share_mv = [format %.4f [expr {$ratio * $latch}]]"
 puts "offset_mv = [format %.4f $offset]"

@@ -74,3 +74,54 @@ proc trimfig::header_at {text temp vdd} {
     }
     return $text
 }
+
+# Return the body lines of one subcircuit, continuation lines joined
+proc trimfig::subckt_lines {text name} {
+    set joined [regsub -all {\n\+} $text " "]
+    set inside 0
+    set found 0
+    set lines {}
+    foreach line [split $joined \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$name\\s" $line]} {
+            set inside 1
+            set found 1
+            continue
+        }
+        if {$inside && [regexp -nocase {^\.ends} $line]} {
+            set inside 0
+            continue
+        }
+        if {$inside} {
+            lappend lines $line
+        }
+    }
+    if {!$found} {
+        fail "the netlist has no subcircuit $name"
+    }
+    return $lines
+}
+
+# Return the capacitor instances of sc1 on its positive side, Cs1 and Cg,
+# each as a list of {W L} pairs
+proc trimfig::resonator_capacitors {text} {
+    set sampling {}
+    set resonator {}
+    foreach line [subckt_lines $text sc1] {
+        if {![regexp -nocase {^x(cs|cg)p\d*\s+\S+\s+\S+\s+(sky130_fd_pr__cap_mim_m3_1)\s+(.*)$} $line -> kind model params]} {
+            continue
+        }
+        if {![regexp -nocase {\mW\s*=\s*([0-9.eE+-]+)} $params -> width] ||
+            ![regexp -nocase {\mL\s*=\s*([0-9.eE+-]+)} $params -> length]} {
+            fail "a capacitor of sc1 has no W or L: $line"
+        }
+        if {[string tolower $kind] eq "cs"} {
+            lappend sampling [list $width $length]
+        } else {
+            lappend resonator [list $width $length]
+        }
+    }
+    if {[llength $sampling] == 0 || [llength $resonator] == 0} {
+        fail "sc1 holds no Cs1 or no Cg capacitor on its positive side"
+    }
+    return [list $sampling $resonator]
+}

@@ -96,6 +96,29 @@ test header-twice {a header that sets the temperature twice fails} -body {
     trimfig::header_at "$header.temp 27\n" 27 1.8
 } -returnCodes error -result {the header does not set .temp exactly once}
 
+# resonator capacitors
+set netlist [read [open [file join $root tests cases sc1_capacitors.spice]]]
+
+test capacitors-sc1 {Cs1 and Cg of the positive side, W before L, continuation joined} -body {
+    trimfig::resonator_capacitors $netlist
+} -result {{{11.03 11.03} {11.03 11.03}} {{2.4 2.5}}}
+
+test capacitors-other-cell {a capacitor named like Cs1 outside sc1 is not taken} -body {
+    llength [lindex [trimfig::resonator_capacitors $netlist] 0]
+} -result 2
+
+test capacitors-no-sc1 {a netlist without sc1 fails} -body {
+    trimfig::resonator_capacitors [string map {"subckt sc1" "subckt sc9"} $netlist]
+} -returnCodes error -result {the netlist has no subcircuit sc1}
+
+test capacitors-no-cg {sc1 without Cg fails} -body {
+    trimfig::resonator_capacitors [regsub -all {(?n)^Xcg.*$} $netlist ""]
+} -returnCodes error -result {sc1 holds no Cs1 or no Cg capacitor on its positive side}
+
+test capacitors-garbled {a capacitor without L fails} -body {
+    trimfig::resonator_capacitors [string map {"W=2.4 L=2.5" "W=2.4"} $netlist]
+} -returnCodes error -match glob -result {a capacitor of sc1 has no W or L: Xcgp *}
+
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)
 cleanupTests

@@ -5,7 +5,7 @@ set g vss
 
 pin inout iref
 pin in en
-foreach name {vbp vbpc vbnc vbn vcm vcmi} {
+foreach name {vbp vbpc vbnc vbn vbl vcm vcmi} {
     pin out $name
 }
 pin inout vdd
@@ -14,11 +14,34 @@ pin inout vss
 group "Enable"
 inverter MINV en enb 0.5 1 $d $g "enable inverter, minimum size"
 
-group "Reference mirror and PMOS bias"
-mos nfet_01v8 MREF 2 2 1 iref iref $g $g "takes the 10 uA reference, long for matching"
-mos nfet_01v8 MN1 2 2 1 vbp iref $g $g "copies 10 uA into the PMOS diode"
-mos nfet_01v8 MN2 2 2 1 vbpc iref $g $g "copies 10 uA into the PMOS cascode stack"
+# Every OTA current comes from the core, so gm of the input pairs is set by R alone
+group "Constant-gm core"
+mos pfet_01v8_lvt MGA 6.5 1 1 ga ga $d $d "1.5 uA per square at 10 uA, the inversion level of OTA1's pair"
+mos pfet_01v8_lvt MGB 6.5 1 1 gb ga gs $d "four of MGA's size, so gm of MGA is 1/R"
+mos pfet_01v8_lvt MGB2 6.5 1 1 gb ga gs $d
+mos pfet_01v8_lvt MGB3 6.5 1 1 gb ga gs $d
+mos pfet_01v8_lvt MGB4 6.5 1 1 gb ga gs $d
+mos nfet_01v8 MGNA 2 2 1 ga gb $g $g "mirror forcing equal currents, long for matching"
+mos nfet_01v8 MGNB 2 2 1 gb gb $g $g
+set chain {vdd rg1 rg2 rg3 gs}
+for {set k 1} {$k <= 4} {incr k} {
+    poly RG$k 1.41 10 [lindex $chain [expr {$k - 1}]] [lindex $chain $k] $g [expr {$k == 1 ? "4 units of 2.6 kohm give 10 uA at tt" : ""}]
+}
+
+group "Core start-up"
+mos pfet_01v8 MSU1 0.42 8 1 su $g $d $d "weak pull-up, under 1 uA"
+mos nfet_01v8 MSU2 1 0.5 1 su gb $g $g "pulls su low once the core conducts"
+mos nfet_01v8 MSU3 0.5 1 1 ga su $g $g "pulls MGA's gate down while su is high"
+
+group "PMOS bias from the core"
+mos nfet_01v8 MN1 2 2 1 vbp gb $g $g "copies the core current into the PMOS diode"
+mos nfet_01v8 MN2 2 2 1 vbpc gb $g $g "copies the core current into the PMOS cascode stack"
 mos pfet_01v8_lvt MPB 2.15 1 1 vbp vbp $d $d "4.2 uA/um, same density as every PMOS source"
+
+group "Ladder bias from the reference"
+mos nfet_01v8 MREF 2 2 1 iref iref $g $g "takes the 10 uA reference, long for matching"
+mos nfet_01v8 MNL 2 2 1 vbl iref $g $g "copies 10 uA into the ladder's PMOS diode"
+mos pfet_01v8_lvt MPL 2.15 1 1 vbl vbl $d $d "same density as the ladder source"
 
 group "Replica branch, sets vbn"
 mos pfet_01v8_lvt MPR 4.3 1 1 rp vbp $d $d "20 uA replica of the OTA PMOS currents"
@@ -39,6 +62,10 @@ mos nfet_01v8 MOFF2 1 0.15 1 vbn enb $g $g
 mos nfet_01v8 MOFF3 1 0.15 1 vbnc enb $g $g
 mos pfet_01v8 MOFF4 1 0.15 1 vbp en $d $d
 mos pfet_01v8 MOFF5 1 0.15 1 vbpc en $d $d
+mos nfet_01v8 MOFF6 1 0.15 1 gb enb $g $g "holds the core at zero current"
+mos nfet_01v8 MOFF7 1 0.15 1 su enb $g $g "keeps the start-up quiet"
+mos pfet_01v8 MOFF8 1 0.15 1 ga en $d $d
+mos pfet_01v8 MOFF9 1 0.15 1 vbl en $d $d
 
 # Tap vcm after 9 units and vcmi after 14 of the 18
 group "Common-mode divider"

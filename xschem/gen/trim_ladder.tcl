@@ -21,7 +21,7 @@ set l 0.5
 set sch(columns) 7
 
 group "Source"
-mos pfet_01v8_lvt MSRC 18 1 3 n1 vbp $d $d "75 uA at the 4.2 uA/um of every PMOS source"
+mos pfet_01v8_lvt MSRC 14.4 1 3 n1 vbp $d $d "67 uA, sets the reach near 24 mV at tt"
 
 # Each section splits the current at node n into a shunt of three units,
 # steered to outa or outb by its bit, and a series unit to the next node.
