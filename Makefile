@@ -6,7 +6,7 @@ CELLS := ota1 ota2 trim_ladder trim_mirror sc1 sc2 latch clockgen bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists logic modulator test unit-test signoff pending schematics flow clean
+.PHONY: all build netlists logic modulator test unit-test signoff pending schematics flow clean trim-record crossings
 
 all: build modulator
 
@@ -56,3 +56,13 @@ flow:
 GENERATED := clockgen latch sc1 sc2 ota1 ota2 trim_ladder trim_mirror bias
 schematics:
 	@for cell in $(GENERATED); do tclsh xschem/gen/$$cell.tcl xschem/$$cell.sch; done
+
+# Record the trimmed offset of 30 mismatch samples at every corner (not in CI)
+trim-record: build
+	tclsh scripts/trim_record.tcl
+
+# Run each block's shortest bench at the crossings of the corner ranges (not in CI)
+CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ff_rc_high,ss_rc_low
+CROSSING_BENCHES := trim_range ota1_loop ota2_loop startup
+crossings: build
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/signoff/crossings

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each row gives the failing case they showed, its severity, the fix taken into the plan and the test or run in this project that covers it. Rows 10 to 12 come from a second reading of the plan.
+The plan was reviewed before design work by reviewers who had no part in it. Each row gives the failing case they showed, its severity, the fix taken into the plan and the test or run in this project that covers it. Rows 10 to 12 come from a second reading of the plan. Rows 13 to 16 come from a review of the trim held over temperature, and rows 17 to 23 from a review of the constant-gm bias that answers it, by a reviewer who had only the specification and the changed plan.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,59 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - high
      - The read point is the 113th rising edge after trim_en rises, with trim_en still high and the result held.
      - ``trim`` and ``modulator`` read there; the logic's Icarus bench checks the result there.
+   * - 13
+     - A resistor-based gm reference brings the resistor's spread (res_high_po +-12.5 % at res high and low) into the reach A, which then spans about 1.35 times from ff_cold to ss_hot; holding 18 mV at ff_cold, a 3.5-sigma die at ss_hot reaches 1.06 mV.
+     - high
+     - The reach is scaled to 24 mV at tt so that the least-range corner keeps 19.3 mV, and the trim budget is written per corner with its measured terms (``doc/trim_budget.md``). The resistor's temperature coefficient is not nulled, because res_xhigh_po has none in ngspice (row 17).
+     - ``trim`` at every corner (8 samples); ``make trim-record`` (30 samples at tt, ss_cold, ss_hot and ff_cold); ``trim_range`` prints ``reach_tracking_pct``.
+   * - 14
+     - A latch with a threshold of a few millivolts has many times the input area, loads OTA2 in phase 2 and slows the decision, leaving no time for the set-reset latch and the DAC switches.
+     - high
+     - ``ota2_loop`` loads OTA2 with the latch leaf and sc2; the latch's strobe-to-``bs`` delay is printed at every corner.
+     - ``ota2_loop``; ``strobe_delay_ns`` of ``trim`` (from the latch deck) at ss_cold and ss_hot.
+   * - 15
+     - Drawing ota1, trim_ladder and trim_mirror as three cells leaves trimp, trimn, outa and outb out of LVS and extraction, so a mirror output crossed to the wrong folding node passes.
+     - high
+     - ``trimcore`` is one drawn cell in place of its three leaves, and the layout fault is aimed at its LVS.
+     - ``lvs`` of ``signoff/trimcore.toml`` and its planted fault.
+   * - 16
+     - Splitting the modulator alone does not bring CI to 30 minutes: the 32 whole-macro searches and the cold clock generator take most of the core-minutes.
+     - medium
+     - The clock generator's drivers are sized to their loads, the held code is read in decks of the trim core and of the latch alone, and the two DC inputs of ``modulator`` run as two decks side by side.
+     - CI wall time and the bench-time table in the README.
+   * - 17
+     - res_xhigh_po shows no temperature coefficient in ngspice, because its body is an expression resistor whose tc1 and tc2 ngspice ignores, so a mix of res_high_po and res_xhigh_po would look flat in simulation and drift on silicon.
+     - medium
+     - The core's resistor is res_high_po alone, and its coefficient (-2.6 % at -40 C, +3.1 % at 85 C at tt) is carried in the budget.
+     - An operating point of both resistors at three temperatures (recorded in ``doc/trim_budget.md``).
+   * - 18
+     - The plan's drift term counts only the resistor's coefficient; with gm1's own drift against 1/R and the supply, a stand-in of the core moved A by -9.7 % at ff_cold and +7.5 % at ss_hot, and a 3.5-sigma die came to about 1.55 mV.
+     - high
+     - The drift was measured in the trim core with the real ladder and mirrors instead of the stand-in.
+     - ``trim_range`` prints ``reach_tracking_pct`` at every corner; ``trim`` holds the searched code at the corner.
+   * - 19
+     - The range row at ff_cold with the supply and gm1's drift included comes to 18.2 mV in the stand-in, 1 % above the limit before extraction.
+     - medium
+     - Measured in the real core instead.
+     - ``trim_range`` and the drawn core's ``core_trim_range`` at ff_cold, schematic and extracted.
+   * - 20
+     - gm1 follows 1/R and takes res_high_po's spread, and the core current falls to about 0.6 times its typical value at ss_cold, so UGF at ss_hot and slew at ss_cold must be checked again.
+     - medium
+     - Checked on the schematics at every corner before the change was taken.
+     - ``ota1_loop`` (ota1_ugf at ss_hot), ``modulator`` at every corner (settling and slew in the loop).
+   * - 21
+     - The trim figure adds only OTA1's unity-gain offset and the latch share, so OTA2's offset, charge injection and the mode difference (0.25 mV in the budget) are not measured.
+     - medium
+     - No fix in the trim bench. OTA2's offset reaches the input divided by integrator 1's gain, and the charge injection of the trim short is gone once trim_en falls; the whole-loop error is measured by ``modulator`` at +-0.25 FS.
+     - ``modulator`` (dc_error_pct at every corner); the real-number model's DC agreement when it is built.
+   * - 22
+     - A 4 mV latch threshold for each of 8 samples is about 1.8 sigma, so a 3.5-sigma latch reaches about 7.8 mV and 0.2 mV at the input.
+     - low
+     - The budget carries 0.2 mV for the latch.
+     - ``doc/trim_budget.md``; ``latch_threshold_mv`` of ``trim``.
+   * - 23
+     - The ladder's path from iref stays on while ``en`` is low, so the mirrors keep sinking current from the folding nodes.
+     - low
+     - vbl is pulled to vdd and the reference diode to ground while ``en`` is low (switches MOFF9 and MOFF1 in ``bias``).
+     - ``startup`` starts from ``en`` low with every node reset.
+
