@@ -6,13 +6,13 @@ CELLS := ota1 ota2 trim_ladder trim_mirror sc1 sc2 latch clockgen bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists logic modulator test unit-test signoff pending schematics flow clean
+.PHONY: all build netlists logic layout layout-plot modulator test unit-test signoff pending schematics flow clean
 
 all: build modulator
 
-build: netlists logic
+build: netlists logic layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/trimcore.spice
 
 include rtl/logic.mk
 
@@ -23,6 +23,22 @@ build/netlist/%.spice: xschem/%.sch $(XSCHEMRC)
 	@rm -f $@
 	@xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.ends' $@ || { echo "netlist of $* is missing or cut off"; exit 1; }
+
+# Schematic of the drawn trim core for LVS: the three leaves and the level without its wire loads
+build/netlist/trimcore.spice: spice/trimcore.spice build/netlist/ota1.spice build/netlist/trim_ladder.spice build/netlist/trim_mirror.spice
+	@echo "netlist trimcore"
+	@{ echo "* Trim core for LVS"; cat $(filter build/%,$^); sed '/^cw/d; /wire loads/d; /^\*/d' $<; } >$@
+
+# Draw the trim core in Magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/trimcore.gds
+
+build/layout/trimcore.gds: layout/trimcore.tcl
+	@mkdir -p build/layout
+	@echo "layout trimcore"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/trimcore.log 2>&1 || { tail -20 build/layout/trimcore.log; exit 1; }
+	@grep '^row\|^trimcore\|^wrote' build/layout/trimcore.log
+	@test -s $@
 
 # Run the whole modulator at the typical corner
 modulator: build
