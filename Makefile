@@ -30,6 +30,7 @@ build/netlist/trimcore.spice: spice/trimcore.spice build/netlist/ota1.spice buil
 	@{ echo "* Trim core for LVS"; cat $(filter build/%,$^); sed '/^cw/d; /wire loads/d; /^\*/d' $<; } >$@
 
 # Draw the trim core in Magic
+PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/trimcore.gds
 
@@ -39,6 +40,12 @@ build/layout/trimcore.gds: layout/trimcore.tcl
 	@magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/trimcore.log 2>&1 || { tail -20 build/layout/trimcore.log; exit 1; }
 	@grep '^row\|^trimcore\|^wrote' build/layout/trimcore.log
 	@test -s $@
+
+# Plot the drawn trim core for the documentation
+layout-plot: doc/trimcore_layout.png
+
+doc/trimcore_layout.png: build/layout/trimcore.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@
 
 # Run the whole modulator at the typical corner
 modulator: build
