@@ -162,6 +162,9 @@ set rows [list \
     [list $row4 n vdd vdd] [list $row5 n tail tail] [list $row6 n vdd vdd] \
     [list $row7 {} {} {}]]
 
+# Differential nets whose tracks get equal spans
+set pairs {trimp trimn outa outb outp outn inp inn topn topp sp sn bp bn}
+
 set ports {inp inn outp outn b1 b2 b3 b4 b5 b6 b7 s8 vcm vbp vbpc vbnc vbn vbl c1 c1b c2 c2b en vdd vss}
 
 # Place devices along each row and list their terminals
@@ -400,6 +403,18 @@ for {set r 0} {$r < $nrows} {incr r} {
         rect m2 [expr {$x - 0.14}] [expr {$ty - 0.185}] [expr {$x + 0.14}] [expr {$yp + 0.16}]
         via2 $x $ty
         dict lappend spans [list $r 1 $n] $x
+    }
+}
+
+foreach {a b} $pairs {
+    dict for {key xs} $spans {
+        lassign $key c side n
+        set other [list $c $side $b]
+        if {$n ne $a || ![dict exists $spans $other]} continue
+        set all [concat $xs [dict get $spans $other]]
+        set ends [list [tcl::mathfunc::min {*}$all] [tcl::mathfunc::max {*}$all]]
+        dict lappend spans $key {*}$ends
+        dict lappend spans $other {*}$ends
     }
 }
 

@@ -1,0 +1,39 @@
+# Trim core layout
+
+The trim core (`ota1`, `trim_ladder` and `trim_mirror`, joined as in the `trimcore` level) is drawn by `layout/trimcore.tcl` in Magic, and `make layout` writes it to `build/layout/trimcore.gds`. Every transistor and capacitor is one of the kit's Magic device generators, placed in rows. Sizes, lengths and finger counts are read from the variables at the top of the script, so a resized leaf needs only those lines changed. LVS then tells you whether they still agree with the schematic.
+
+![Trim core layout](../trimcore_layout.png)
+
+## Floorplan
+
+The rows are listed from the bottom of the cell.
+
+| Row | Devices | Tap ring |
+|---|---|---|
+| 1 | Mirror A, the four folding sinks, mirror B | p-tap, vss |
+| 2 | NMOS cascodes, CMFB switches, the reset device and every NMOS inverter | p-tap, vss |
+| 3 | PMOS CMFB switches and inverters | n-tap in an n-well, vdd |
+| 4 | Ladder source, PMOS cascodes, the two top sources, tail | n-tap in an n-well, vdd |
+| 5 | Input pair | n-tap in its own n-well, tail |
+| 6 | Ladder: 40 section devices and 6 tail devices | n-tap in an n-well, vdd |
+| 7 | MIM capacitors (loads, CMFB sense, CMFB switched) | none |
+
+Matched devices share one diffusion. Each side is split into two-finger groups placed A B B A A B B A between shared source strips, with a shorted dummy finger at each end. The input pair, the folding sinks and the top sources are drawn this way. Each mirror pair (diode and output) is drawn the same way with its fingers halved, so that it is common-centroid too. Mirror A sits at the left end of the sink row and mirror B at the right end. The ladder is one row of equal unit devices in section order, the two tail legs are interleaved at its right end, and a dummy unit tied to vdd closes each end. LVS drops the dummies because all their terminals are shorted.
+
+## Wiring
+
+Source and drain strips are taken up and gates down on metal 2, one stub for each strip and finger. Each stub ends on a metal 3 track of its net in the channel between two rows. A net that has tracks in more than one channel, and every port, gets a vertical metal 4 trunk at the left edge, where its port label sits. The tracks of the differential nets (trimp and trimn, outa and outb, outp and outn, inp and inn, topn and topp, and the CMFB nets) get equal spans, so that both sides of the folding nodes see the same wire. The result is regular and easy to check, but its wires are long, so the extracted wiring capacitance is far above the 5 fF to 8 fF that the schematic level estimates (see the results).
+
+## Sign-off
+
+`signoff/trimcore.toml` is the configuration of kind analog for the drawn core. It checks DRC in the kit's KLayout deck and Magic's full rules, runs netgen LVS against `build/netlist/trimcore.spice` (the three leaf netlists and the `trimcore` level without its estimated wire loads, written by `make`), and simulates the row `core_trim_range` on the extracted netlist. Its bench `benches/core_range.sp` is the trim range fixture of the macro configuration with the `bias` leaf included by the deck, so the bias stays a schematic.
+
+The planted fault `tests/faults/layout_mirror_crossed.patch` draws the output fingers of mirror A onto trimn, which the schematic-level benches cannot see and LVS must catch.
+
+To use the extracted core in the macro configuration, `signoff/abetrim.toml` must list `trimcore` in `[library] cells` in place of `ota1`, `trim_ladder` and `trim_mirror`, give it a `[[cell]]` entry with `layout = "build/layout/trimcore.gds"` and `parasitics = "c"`, and use the same replacement in the `cell` list of the `trim` bench. The estimated wire loads in `spice/trimcore.spice` must then go, because the extraction replaces them.
+
+## Failures met while drawing
+
+- The generators draw a poly contact at both ends of each finger. The unused top contacts of the short devices (L = 0.15 um and 0.35 um) have too little metal 1 (met1.6, 53 places). The script now widens every top contact to 0.26 by 0.32 um.
+- With 0.8 um between capacitors, the MIM top plate of one capacitor was within 1.34 um of the bottom plate of the next (capm.11). Capacitors are now 2 um apart.
+- `ota1_loop` reads the tail's saturation voltage from the device (`@m.xcore.xota.xmtail...[vdsat]`). The extracted netlist renumbers its devices, so that probe is invalid and the bench gives no figure on the drawn core. A copy of the bench that prints the tail's source-drain voltage instead runs, so the bench needs that change (or a node-only headroom figure) before the macro configuration can use the drawn core.
