@@ -1,6 +1,6 @@
 # Trim core layout
 
-# Device sizes from the leaf schematics (total W, L, fingers)
+# Device sizes from the leaf schematics (total W, L and fingers)
 set pair   {w 64 l 0.35 nf 8}
 set tail   {w 120 l 1 nf 20}
 set sink   {w 20 l 1 nf 4}
@@ -105,7 +105,7 @@ set row1 [list \
     [matched sky130_fd_pr__nfet_01v8 $sw [p $sink l] [expr {2 * [p $sink nf]}] trimp cmfb trimn cmfb vss] \
     [matched sky130_fd_pr__nfet_01v8 $mw [p $mirror l] $mf trimn outb outb outb vss]]
 
-# Row 2: NMOS cascodes, switches and inverters
+# Rows 2 and 3: NMOS cascodes, then the switches and inverters of both types
 set switches {
     1 sp c1 c1b vcm   2 bp c1 c1b vbn   3 sn c1 c1b vcm   4 bn c1 c1b vbn
     5 sp c2 c2b outp  6 bp c2 c2b cmfb  7 sn c2 c2b outn  8 bn c2 c2b cmfb
@@ -156,18 +156,18 @@ lappend row6 [unit ta1 vss n9] [unit tb1 vss n9] [unit ta2 vss ta1] [unit tb2 vs
 set row7 [list [cap $cload outp vss] [cap $ccmfb outp cmfb] [cap $csense sp bp] \
     [cap $csense sn bn] [cap $ccmfb outn cmfb] [cap $cload outn vss]]
 
-# Rows from the bottom: devices, tap ring type, ring net, well net
-set rows [list \
-    [list $row1 p vss {}] [list $row2 p vss {}] [list $row3 n vdd vdd] \
-    [list $row4 n vdd vdd] [list $row5 n tail tail] [list $row6 n vdd vdd] \
-    [list $row7 {} {} {}]]
+# Rows from the bottom: devices, tap ring type and its net (an n-tap ring sits in a well of that net)
+set rows [list [list $row1 p vss] [list $row2 p vss] [list $row3 n vdd] [list $row4 n vdd] \
+    [list $row5 n tail] [list $row6 n vdd] [list $row7 {} {}]]
 
 # Differential nets whose tracks get equal spans
 set pairs {trimp trimn outa outb outp outn inp inn topn topp sp sn bp bn}
 
 set ports {inp inn outp outn b1 b2 b3 b4 b5 b6 b7 s8 vcm vbp vbpc vbnc vbn vbl c1 c1b c2 c2b en vdd vss}
 
-# Place devices along each row and list their terminals
+# Geometry of the kit's generators: a MOS finger pitch is L + 0.29 um with the cell
+# centred on its fingers, and a MIM plate is centred 0.73 um left of the cell origin
+# with its bottom plate contact 1.4 um right of the plate
 proc extent {d} {
     if {[dict get $d type] eq "cap"} {
         set w [dict get $d w]
@@ -179,9 +179,10 @@ proc extent {d} {
     return [list [expr {-$half}] $half]
 }
 
+# Place devices along each row
 set rowdata {}
 foreach row $rows {
-    lassign $row devices ring net well
+    lassign $row devices ring net
     set x 0.0
     set placed {}
     set height 0.0
@@ -197,13 +198,14 @@ foreach row $rows {
         }
         if {$h > $height} { set height $h }
     }
-    lappend rowdata [list $placed [expr {$x - ($ring eq "" ? $::capgap : $::gap)}] $height $ring $net $well]
+    lappend rowdata [list $placed [expr {$x - ($ring eq "" ? $::capgap : $::gap)}] $height $ring $net]
 }
 
-# Collect stub terminals; S/D and ring stubs go up, gate stubs go down
+# List stub terminals (S/D and ring stubs go up, gate stubs go down) and the unused top gate contacts
 proc terminals {placed height ring net} {
     set up {}
     set down {}
+    set tops {}
     foreach item $placed {
         lassign $item cx d
         if {[dict get $d type] eq "cap"} {
@@ -227,14 +229,14 @@ proc terminals {placed height ring net} {
         foreach g [dict get $d gates] {
             set xg [expr {$cx + ($k - ($nf - 1) / 2.0) * $dx}]
             lappend down [list $xg [expr {-$w / 2.0 - $g2pc - 0.045}] $g mos]
-            lappend ::pads [list $xg [expr {$w / 2.0 + $g2pc + 0.045}]]
+            lappend tops [list $xg [expr {$w / 2.0 + $g2pc + 0.045}]]
             incr k
         }
     }
     if {$ring ne ""} {
         lappend up [list [expr {-$::margin + 0.6}] ring $net ring]
     }
-    return [list $up $down]
+    return [list $up $down $tops]
 }
 
 proc nets_of {terms} {
@@ -245,19 +247,19 @@ proc nets_of {terms} {
     return [lsort $nets]
 }
 
-# Stack channels and rows from the bottom
 set nrows [llength $rowdata]
 set below {}
 set above {}
 set toppads {}
 foreach r $rowdata {
-    lassign $r placed width height ring net well
-    set pads {}
-    lassign [terminals $placed $height $ring $net] up down
+    lassign $r placed width height ring net
+    lassign [terminals $placed $height $ring $net] up down tops
     lappend above $up
     lappend below $down
-    lappend toppads $pads
+    lappend toppads $tops
 }
+
+# Stack channels and rows from the bottom, one track for each net in each channel half
 
 set y 0.0
 set tracks {}
@@ -281,7 +283,7 @@ for {set c 0} {$c <= $nrows} {incr c} {
     }
 }
 
-# Trunks on the left for ports and nets that span channels
+# Give a trunk on the left to every port and every net that spans channels
 set count {}
 foreach channel $tracks {
     foreach group $channel {
@@ -300,7 +302,7 @@ foreach n $ports {
     if {![dict exists $trunks $n]} { error "port $n has no terminal" }
 }
 
-# Draw
+# Draw into a fresh cell
 drc off
 snap internal
 cellname delete trimcore
@@ -309,7 +311,7 @@ box 0 0 0 0
 
 set seen {}
 for {set r 0} {$r < $nrows} {incr r} {
-    lassign [lindex $rowdata $r] placed width height ring net well
+    lassign [lindex $rowdata $r] placed width height ring net
     set yc [lindex $rowy $r]
     puts "row [expr {$r + 1}]: [llength $placed] cells, width [fmt $width] um"
 
@@ -364,10 +366,10 @@ for {set r 0} {$r < $nrows} {incr r} {
     }
 }
 
-# Stubs from every terminal to its track, then the tracks and trunks
+# Run a stub from every terminal to its track
 set spans {}
 for {set r 0} {$r < $nrows} {incr r} {
-    lassign [lindex $rowdata $r] placed width height ring net well
+    lassign [lindex $rowdata $r] placed width height ring net
     set yc [lindex $rowy $r]
     set lowy [lindex $tracks [expr {$r + 1}] 0]
     set upy [lindex $tracks $r 1]
@@ -406,6 +408,7 @@ for {set r 0} {$r < $nrows} {incr r} {
     }
 }
 
+# Give both nets of a differential pair the same track span
 foreach {a b} $pairs {
     dict for {key xs} $spans {
         lassign $key c side n
@@ -418,6 +421,7 @@ foreach {a b} $pairs {
     }
 }
 
+# Draw the tracks and the trunks, and label the ports
 set trunky {}
 dict for {key xs} $spans {
     lassign $key c side n
