@@ -452,7 +452,7 @@ dict for {n x} $trunks {
 
 # Write the layout
 select top cell
-puts "trimcore: [llength [dict keys $trunks]] trunks, bounding box [box size]"
+puts "trimcore: [llength [dict keys $trunks]] trunks, [fmt [magic::i2u [box width]]] by [fmt [magic::i2u [box height]]] um"
 file mkdir [file dirname $out]
 gds write $out
 puts "wrote $out"
