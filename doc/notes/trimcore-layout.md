@@ -32,6 +32,24 @@ The planted fault `tests/faults/layout_mirror_crossed.patch` draws the output fi
 
 To use the extracted core in the macro configuration, `signoff/abetrim.toml` must list `trimcore` in `[library] cells` in place of `ota1`, `trim_ladder` and `trim_mirror`, give it a `[[cell]]` entry with `layout = "build/layout/trimcore.gds"` and `parasitics = "c"`, and use the same replacement in the `cell` list of the `trim` bench. The estimated wire loads in `spice/trimcore.spice` must then go, because the extraction replaces them.
 
+## Results
+
+`signoff run signoff/trimcore.toml -j 2` ends SIGNOFF PASS: no DRC error in the KLayout deck or in Magic's full rules, a unique netgen match, and the planted layout fault caught by LVS. The core measures 129.2 by 191.3 um (24714 um2) and carries 1829 fF of extracted wiring capacitance, of which about 83 fF sits on each folding node (82.6 fF on trimp, 84.3 fF on trimn) and about 130 fF on each output. Antenna and density rules are not run.
+
+The rows below come from the extracted layout, with the bias leaf as a schematic. The trim range of the core alone is the row of `signoff/trimcore.toml`. The OTA1 rows come from `signoff sim` of a copy of `signoff/abetrim.toml` with the changes given above, and of a copy of `ota1_loop` without its device probe, one corner each. The schematic figures of the README are given for comparison.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| core_trim_range (mV) | at least 18 | 30.53 | 27.02 | 32.15 | 27.19 |
+| ota1_ugf (MHz) | at least 100 | 154.2 | 193.2 | 130.6 | 192.9 |
+| ota1_pm (deg) | at least 60 | 85.5 | 82.6 | 85.1 | 85.3 |
+| ota1_ugf_shift (%) | at most 5 | 0.92 | 1.08 | 0.88 | 0.90 |
+| ota1_pm_shift (%) | at most 5 | 0.19 | 0.39 | 0.20 | 0.22 |
+| ota1_cm_pm (deg) | at least 45 | 80.5 | 80.6 | 79.3 | 82.7 |
+| ota1_ugf (MHz), schematic | at least 100 | 183.3 | 220.6 | 151.1 | 237.9 |
+
+The extracted wiring takes 14 to 19 % off the unity-gain frequency, mostly through the output and folding-node tracks, and leaves the phase margin within 2 degrees of the schematic. With the same copy of the configuration, `trim_range` gave 30.54 mV at tt and an untrimmed sigma of 2.64 mV over its 30 mismatch samples (schematic 2.62 mV). The modulator, trim and startup benches were not run on the extracted core.
+
 ## Failures met while drawing
 
 - The generators draw a poly contact at both ends of each finger. The unused top contacts of the short devices (L = 0.15 um and 0.35 um) have too little metal 1 (met1.6, 53 places). The script now widens every top contact to 0.26 by 0.32 um.
