@@ -17,7 +17,7 @@ clk, decision, trim_en, trim_code -> trim_search -> code, section 8, short, trim
 
 ## Results
 
-The figures below come from the schematics (no layout is drawn yet), simulated with junction areas and estimated wire loads. They were printed by `signoff run signoff/abetrim.toml` in the CI run of commit a150d3e on a clean clone, which ended SIGNOFF OPEN. Every row that is not met is listed in `signoff/pending` with its reason.
+The figures below come from the schematics, simulated with junction areas and estimated wire loads. They were printed by `signoff run signoff/abetrim.toml` in the CI run of commit a150d3e on a clean clone, which ended SIGNOFF OPEN. Every row that is not met is listed in `signoff/pending` with its reason. The trim core is now drawn and signed off on its own in `signoff/trimcore.toml`, and its extracted figures are in the design note Trim core layout, section Results.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -43,11 +43,12 @@ The trimmed offset misses in mismatch sample 7, which needs code 40. Its code is
 
 ## Using it
 
-You need a machine with the SKY130 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys, Tcl with tcllib, and `signoff`, the project's sign-off tool. Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need a machine with the SKY130 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, xschem, Icarus Verilog, Yosys, Magic, netgen, KLayout with its Python module (for the layout plot), Tcl with tcllib, and `signoff`, the project's sign-off tool. Only a run of `signoff` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | Netlists the leaf schematics, compiles the trim logic for ngspice and runs the whole modulator at the typical corner |
+| `make layout` | Draws the trim core in Magic into `build/layout/trimcore.gds` (part of `make build`); `make layout-plot` renews its picture in `doc/` |
 | `make test` | Builds, runs the unit tests and the logic bench, runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` |
 
 CI (`.ci/run`) installs what it needs and calls `make test`. In the CI run of commit a150d3e, `make test` took 3626 s on 8 cores, far longer than the 30 minutes aimed at. Its longest run is the modulator bench at ff_cold (48 minutes), where the clock generator's phase drivers need several times more Newton iterations at -40 C than at 27 C, and the eight cores stayed busy for the first 50 minutes of the run, so the sum of the runs bounds the wall time as much as that one run does.
