@@ -36,7 +36,7 @@ To use the extracted core in the macro configuration, `signoff/abetrim.toml` mus
 
 `signoff run signoff/trimcore.toml -j 2` ends SIGNOFF PASS: no DRC error in the KLayout deck or in Magic's full rules, a unique netgen match, and the planted layout fault caught by LVS. The core measures 129.2 by 191.3 um (24714 um2) and carries 1829 fF of extracted wiring capacitance, of which about 83 fF sits on each folding node (82.6 fF on trimp, 84.3 fF on trimn) and about 130 fF on each output. Antenna and density rules are not run.
 
-The rows below come from the extracted layout, with the bias leaf as a schematic. The trim range of the core alone is the row of `signoff/trimcore.toml`. The OTA1 rows come from `signoff sim` of a copy of `signoff/abetrim.toml` with the changes given above, and of a copy of `ota1_loop` without its device probe, one corner each. The schematic figures of the README are given for comparison.
+The rows below come from the extracted layout, with the bias leaf as a schematic. The trim range of the core alone is the row of `signoff/trimcore.toml`. The OTA1 rows come from `signoff sim` of a copy of `signoff/abetrim.toml` with the changes given above, and of a copy of `ota1_loop` without its device probe, one corner each. The schematic figures from the Results section of the project overview are given for comparison.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
