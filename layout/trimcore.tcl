@@ -26,6 +26,7 @@ set mirror_split 2
 set pitch 0.8
 set gap 0.8
 set capgap 2.0
+set groupgap 4.0
 set margin 1.0
 set out build/layout/trimcore.gds
 
@@ -96,69 +97,70 @@ proc cap {spec top bottom} {
     return [dict create type cap w [p $spec w] l [p $spec l] top $top bottom $bottom]
 }
 
-# Row 1: sinks of the folding nodes between the two trim mirrors
+# Folding nodes: the sinks between the two trim mirrors, each in its own guard ring
 set mw [expr {[p $mirror w] / double([p $mirror nf] * $mirror_split)}]
 set mf [expr {[p $mirror nf] * $mirror_split}]
 set sw [expr {[p $sink w] / double([p $sink nf])}]
-set row1 [list \
-    [matched sky130_fd_pr__nfet_01v8 $mw [p $mirror l] $mf outa outa trimp outa vss] \
-    [matched sky130_fd_pr__nfet_01v8 $sw [p $sink l] [expr {2 * [p $sink nf]}] trimp cmfb trimn cmfb vss] \
+set folding_row [list \
+    [matched sky130_fd_pr__nfet_01v8 $mw [p $mirror l] $mf outa outa trimp outa vss] | \
+    [matched sky130_fd_pr__nfet_01v8 $sw [p $sink l] [expr {2 * [p $sink nf]}] trimp cmfb trimn cmfb vss] | \
     [matched sky130_fd_pr__nfet_01v8 $mw [p $mirror l] $mf trimn outb outb outb vss]]
 
-# Rows 2 and 3: NMOS cascodes, then the switches and inverters of both types
+# NMOS and PMOS rows: NMOS cascodes, then the switches and inverters of both types
 set switches {
     1 sp c1 c1b vcm   2 bp c1 c1b vbn   3 sn c1 c1b vcm   4 bn c1 c1b vbn
     5 sp c2 c2b outp  6 bp c2 c2b cmfb  7 sn c2 c2b outn  8 bn c2 c2b cmfb
 }
 set bits {b1 b2 b3 b4 b5 b6 b7 s8}
-set row2 [list [single sky130_fd_pr__nfet_01v8 $reset cmfb enb vss] \
+set nmos_row [list [single sky130_fd_pr__nfet_01v8 $reset cmfb enb vss] \
     [single sky130_fd_pr__nfet_01v8 $invn enb en vss]]
-set row3 [list [single sky130_fd_pr__pfet_01v8 $invp enb en vdd]]
+set pmos_row [list [single sky130_fd_pr__pfet_01v8 $invp enb en vdd]]
 foreach {k d gn gp s} $switches {
-    lappend row2 [single sky130_fd_pr__nfet_01v8_lvt $swn $d $gn $s]
-    lappend row3 [single sky130_fd_pr__pfet_01v8_lvt $swp $d $gp $s]
+    lappend nmos_row [single sky130_fd_pr__nfet_01v8_lvt $swn $d $gn $s]
+    lappend pmos_row [single sky130_fd_pr__pfet_01v8_lvt $swp $d $gp $s]
     if {$k == 4} {
-        lappend row2 [plain sky130_fd_pr__nfet_01v8 $casn outn vbnc trimp] \
+        lappend nmos_row [plain sky130_fd_pr__nfet_01v8 $casn outn vbnc trimp] \
             [plain sky130_fd_pr__nfet_01v8 $casn outp vbnc trimn]
     }
 }
 foreach bit $bits {
-    lappend row2 [single sky130_fd_pr__nfet_01v8 $invn ${bit}_b $bit vss]
-    lappend row3 [single sky130_fd_pr__pfet_01v8 $invp ${bit}_b $bit vdd]
+    lappend nmos_row [single sky130_fd_pr__nfet_01v8 $invn ${bit}_b $bit vss]
+    lappend pmos_row [single sky130_fd_pr__pfet_01v8 $invp ${bit}_b $bit vdd]
 }
 
-# Row 4: PMOS sources, cascodes, tail and ladder source
+# Supply row: PMOS sources, cascodes, tail and ladder source
 set tw [expr {[p $top w] / double([p $top nf])}]
-set row4 [list \
+set supply_row [list \
     [plain sky130_fd_pr__pfet_01v8_lvt $source n1 vbl vdd] \
     [plain sky130_fd_pr__pfet_01v8_lvt $casp outn vbpc topn] \
     [matched sky130_fd_pr__pfet_01v8_lvt $tw [p $top l] [p $top nf] topn vbp topp vbp vdd] \
     [plain sky130_fd_pr__pfet_01v8_lvt $casp outp vbpc topp] \
     [plain sky130_fd_pr__pfet_01v8_lvt $tail tail vbp vdd]]
 
-# Row 5: input pair in its own well, tied to the tail
+# Input pair in its own well, tied to the tail
 set pw [expr {[p $pair w] / double([p $pair nf])}]
-set row5 [list [matched sky130_fd_pr__pfet_01v8_lvt $pw [p $pair l] [p $pair nf] trimp inp trimn inn tail]]
+set pair_row [list [matched sky130_fd_pr__pfet_01v8_lvt $pw [p $pair l] [p $pair nf] trimp inp trimn inn tail]]
 
-# Row 6: ladder sections and tail legs in one row of equal devices, dummies at the ends
+# Ladder sections and tail legs in one row of equal devices, dummies at the ends
 proc unit {d g s} { return [single sky130_fd_pr__pfet_01v8_lvt $::unit $d $g $s] }
-set row6 [list [unit vdd vdd vdd]]
+set ladder_row [list [unit vdd vdd vdd]]
 set k 0
 foreach bit $bits {
     incr k
-    lappend row6 [unit f$k vss n$k] [unit outa ${bit}_b m$k] [unit m$k vss f$k] \
+    lappend ladder_row [unit f$k vss n$k] [unit outa ${bit}_b m$k] [unit m$k vss f$k] \
         [unit outb $bit m$k] [unit n[expr {$k + 1}] vss n$k]
 }
-lappend row6 [unit ta1 vss n9] [unit tb1 vss n9] [unit ta2 vss ta1] [unit tb2 vss tb1] \
+lappend ladder_row [unit ta1 vss n9] [unit tb1 vss n9] [unit ta2 vss ta1] [unit tb2 vss tb1] \
     [unit outa vss ta2] [unit outb vss tb2] [unit vdd vdd vdd]
 
-# Row 7: MIM capacitors
-set row7 [list [cap $cload outp vss] [cap $ccmfb outp cmfb] [cap $csense sp bp] \
+# MIM capacitors
+set cap_row [list [cap $cload outp vss] [cap $ccmfb outp cmfb] [cap $csense sp bp] \
     [cap $csense sn bn] [cap $ccmfb outn cmfb] [cap $cload outn vss]]
 
-# Rows from the bottom: devices, tap ring type and its net (an n-tap ring sits in a well of that net)
-set rows [list [list $row1 p vss] [list $row2 p vss] [list $row3 n vdd] [list $row4 n vdd] \
-    [list $row5 n tail] [list $row6 n vdd] [list $row7 {} {}]]
+# Rows from the bottom: devices, tap ring type and its net (an n-tap ring sits in a well of that net).
+# A bar in a row closes one guard ring and opens the next.
+set rows [list [list $ladder_row n vdd] [list $folding_row p vss] [list $pair_row n tail] [list $nmos_row p vss] \
+    [list $pmos_row n vdd] [list $supply_row n vdd] [list $cap_row {} {}]]
 
 # Differential nets whose tracks get equal spans
 set pairs {trimp trimn outa outb outp outn inp inn topn topp sp sn bp bn}
@@ -186,7 +188,15 @@ foreach row $rows {
     set x 0.0
     set placed {}
     set height 0.0
+    set groups {}
+    set start 0.0
     foreach d $devices {
+        if {$d eq "|"} {
+            lappend groups [list $start [expr {$x - $::gap}]]
+            set x [expr {$x - $::gap + $::groupgap}]
+            set start $x
+            continue
+        }
         lassign [extent $d] left right
         set cx [expr {round(($x - $left) * 100) / 100.0}]
         lappend placed [list $cx $d]
@@ -198,11 +208,13 @@ foreach row $rows {
         }
         if {$h > $height} { set height $h }
     }
-    lappend rowdata [list $placed [expr {$x - ($ring eq "" ? $::capgap : $::gap)}] $height $ring $net]
+    set width [expr {$x - ($ring eq "" ? $::capgap : $::gap)}]
+    lappend groups [list $start $width]
+    lappend rowdata [list $placed $width $height $ring $net $groups]
 }
 
 # List stub terminals (S/D and ring stubs go up, gate stubs go down) and the unused top gate contacts
-proc terminals {placed height ring net} {
+proc terminals {placed height ring net groups} {
     set up {}
     set down {}
     set tops {}
@@ -234,7 +246,9 @@ proc terminals {placed height ring net} {
         }
     }
     if {$ring ne ""} {
-        lappend up [list [expr {-$::margin + 0.6}] ring $net ring]
+        foreach group $groups {
+            lappend up [list [expr {[lindex $group 0] - $::margin + 0.6}] ring $net ring]
+        }
     }
     return [list $up $down $tops]
 }
@@ -252,8 +266,8 @@ set below {}
 set above {}
 set toppads {}
 foreach r $rowdata {
-    lassign $r placed width height ring net
-    lassign [terminals $placed $height $ring $net] up down tops
+    lassign $r placed width height ring net groups
+    lassign [terminals $placed $height $ring $net $groups] up down tops
     lappend above $up
     lappend below $down
     lappend toppads $tops
@@ -311,7 +325,7 @@ box 0 0 0 0
 
 set seen {}
 for {set r 0} {$r < $nrows} {incr r} {
-    lassign [lindex $rowdata $r] placed width height ring net
+    lassign [lindex $rowdata $r] placed width height ring net groups
     set yc [lindex $rowy $r]
     puts "row [expr {$r + 1}]: [llength $placed] cells, width [fmt $width] um"
 
@@ -348,10 +362,10 @@ for {set r 0} {$r < $nrows} {incr r} {
         rect m1 [expr {$x - 0.13}] [expr {$yp - 0.16}] [expr {$x + 0.13}] [expr {$yp + 0.16}]
     }
 
-    # Tap ring with metal along its top edge, and the well
-    if {$ring ne ""} {
-        set x0 [expr {-$margin}]
-        set x1 [expr {$width + $margin}]
+    # Draw each tap ring with metal along its top edge, and its well
+    foreach group [expr {$ring eq "" ? {} : $groups}] {
+        set x0 [expr {[lindex $group 0] - $margin}]
+        set x1 [expr {[lindex $group 1] + $margin}]
         set y0 [expr {$yc - $height - $margin / 2.0}]
         set y1 [expr {$yc + $height + $margin / 2.0}]
         box_um $x0 $y0 $x1 $y1
