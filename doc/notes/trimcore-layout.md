@@ -10,15 +10,17 @@ The rows are listed from the bottom of the cell.
 
 | Row | Devices | Tap ring |
 |---|---|---|
-| 1 | Mirror A, the four folding sinks, mirror B | p-tap, vss |
-| 2 | NMOS cascodes, CMFB switches, the reset device and every NMOS inverter | p-tap, vss |
-| 3 | PMOS CMFB switches and inverters | n-tap in an n-well, vdd |
-| 4 | Ladder source, PMOS cascodes, the two top sources, tail | n-tap in an n-well, vdd |
-| 5 | Input pair | n-tap in its own n-well, tail |
-| 6 | Ladder: 40 section devices and 6 tail devices | n-tap in an n-well, vdd |
+| 1 | Ladder: 40 section devices and 6 tail devices | n-tap in an n-well, vdd |
+| 2 | Mirror A, the four folding sinks, mirror B | a p-tap ring (vss) around each of the three |
+| 3 | Input pair | n-tap in its own n-well, tail |
+| 4 | NMOS cascodes, CMFB switches, the reset device and every NMOS inverter | p-tap, vss |
+| 5 | PMOS CMFB switches and inverters | n-tap in an n-well, vdd |
+| 6 | Ladder source, PMOS cascodes, the two top sources, tail | n-tap in an n-well, vdd |
 | 7 | MIM capacitors (loads, CMFB sense, CMFB switched) | none |
 
-Matched devices share one diffusion. Each side is split into two-finger groups placed A B B A A B B A between shared source strips, with a shorted dummy finger at each end. The input pair, the folding sinks and the top sources are drawn this way. Each mirror pair (diode and output) is drawn the same way with its fingers halved, so that it is common-centroid too. Mirror A sits at the left end of the sink row and mirror B at the right end. The ladder is one row of equal unit devices in section order, the two tail legs are interleaved at its right end, and a dummy unit tied to vdd closes each end. LVS drops the dummies because all their terminals are shorted.
+The rows are stacked so that the nets they share are short: the ladder outputs run from row 1 to the mirrors in row 2, the folding nodes join rows 2 to 4, and the outputs rows 4 to 7.
+
+Matched devices share one diffusion. Each side is split into two-finger groups placed A B B A A B B A between shared source strips, with a shorted dummy finger at each end. The input pair, the folding sinks and the top sources are drawn this way. Each mirror pair (diode and output) is drawn the same way with its fingers halved, so that it is common-centroid too. Mirror A sits left of the sinks and mirror B right of them, each in its own guard ring. The ladder is one row of equal unit devices in section order, the two tail legs are interleaved at its right end, and a dummy unit tied to vdd closes each end. The LVS of signoff drops the dummies, whose terminals are all shorted.
 
 ## Wiring
 
