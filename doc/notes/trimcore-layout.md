@@ -36,21 +36,21 @@ To use the extracted core in the macro configuration, `signoff/abetrim.toml` mus
 
 ## Results
 
-`signoff run signoff/trimcore.toml -j 2` ends SIGNOFF PASS: no DRC error in the KLayout deck or in Magic's full rules, a unique netgen match, and the planted layout fault caught by LVS. The core measures 129.2 by 191.3 um (24714 um2) and carries 1829 fF of extracted wiring capacitance, of which about 83 fF sits on each folding node (82.6 fF on trimp, 84.3 fF on trimn) and about 130 fF on each output. Antenna and density rules are not run.
+`signoff run signoff/trimcore.toml -j 2` ends SIGNOFF PASS: no DRC error in the KLayout deck or in Magic's full rules, a unique netgen match, and the planted layout fault caught by LVS. The core measures 129.2 by 191.3 um (24714 um2) and carries 1816 fF of extracted wiring capacitance. The folding nodes carry 76.3 fF (trimp) and 79.5 fF (trimn), and the outputs 116.9 fF (outp) and 110.9 fF (outn), counting coupling to every other net. Antenna and density rules are not run.
 
 The rows below come from the extracted layout, with the bias leaf as a schematic. The trim range of the core alone is the row of `signoff/trimcore.toml`. The OTA1 rows come from `signoff sim` of a copy of `signoff/abetrim.toml` with the changes given above, and of a copy of `ota1_loop` without its device probe, one corner each. The schematic figures from the Results section of the project overview are given for comparison.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| core_trim_range (mV) | at least 18 | 30.53 | 27.02 | 32.15 | 27.19 |
-| ota1_ugf (MHz) | at least 100 | 154.2 | 193.2 | 130.6 | 192.9 |
-| ota1_pm (deg) | at least 60 | 85.5 | 82.6 | 85.1 | 85.3 |
-| ota1_ugf_shift (%) | at most 5 | 0.92 | 1.08 | 0.88 | 0.90 |
-| ota1_pm_shift (%) | at most 5 | 0.19 | 0.39 | 0.20 | 0.22 |
-| ota1_cm_pm (deg) | at least 45 | 80.5 | 80.6 | 79.3 | 82.7 |
+| core_trim_range (mV) | at least 18 | 30.54 | 27.02 | 32.16 | 27.20 |
+| ota1_ugf (MHz) | at least 100 | 157.2 | 196.4 | 132.7 | 197.9 |
+| ota1_pm (deg) | at least 60 | 85.4 | 82.8 | 85.2 | 85.1 |
+| ota1_ugf_shift (%) | at most 5 | 0.76 | 0.83 | 0.76 | 0.71 |
+| ota1_pm_shift (%) | at most 5 | 0.17 | 0.28 | 0.19 | 0.18 |
+| ota1_cm_pm (deg) | at least 45 | 80.6 | 80.3 | 79.2 | 82.7 |
 | ota1_ugf (MHz), schematic | at least 100 | 183.3 | 220.6 | 151.1 | 237.9 |
 
-The extracted wiring takes 14 to 19 % off the unity-gain frequency, mostly through the output and folding-node tracks, and leaves the phase margin within 2 degrees of the schematic. With the same copy of the configuration, `trim_range` gave 30.54 mV at tt and an untrimmed sigma of 2.64 mV over its 30 mismatch samples (schematic 2.62 mV). The modulator, trim and startup benches were not run on the extracted core.
+The extracted wiring takes 11 to 17 % off the unity-gain frequency, mostly through the output and folding-node tracks, and leaves the phase margin within 2 degrees of the schematic. With the same copy of the configuration, `trim_range` gave 30.54 mV at tt, and the stretch row untrimmed_sigma gave 3.42 mV over its 30 mismatch samples, above its 3 mV (schematic 2.62 mV). The same run on the previous row order, whose devices and nets were the same, gave 2.64 mV. The extracted netlist numbers its devices by position, so each row order hands the fixed-seed mismatch draws to other devices, and a 30-sample sigma moves by about 13 % from one draw to the next. The goal range_sigmas still holds (27.02 / 3.42 = 7.9 against 6), but untrimmed_sigma on the extracted core should be read from more samples before the drawn core replaces the schematics. The modulator, trim and startup benches were not run on the extracted core.
 
 ## Failures met while drawing
 
