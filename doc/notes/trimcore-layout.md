@@ -34,6 +34,8 @@ The planted fault `tests/faults/layout_mirror_crossed.patch` draws the output fi
 
 To use the extracted core in the macro configuration, `signoff/abetrim.toml` must list `trimcore` in `[library] cells` in place of `ota1`, `trim_ladder` and `trim_mirror`, give it a `[[cell]]` entry with `layout = "build/layout/trimcore.gds"` and `parasitics = "c"`, and use the same replacement in the `cell` list of the `trim` bench. The estimated wire loads in `spice/trimcore.spice` must then go, because the extraction replaces them.
 
+Two things break when you make that change. First, `ota1_loop` reads a device probe that the extracted netlist lacks (see below). Second, the planted circuit fault mirror_outputs_swapped edits the mirror schematic only. With the core drawn, trim_range simulates the unchanged layout, so the fault is no longer caught: in a copy of the configuration with the changes above, trim_range passed on the faulty copy. That slip now belongs to the layout fault of `signoff/trimcore.toml`, and the macro configuration needs another circuit fault aimed at a block that stays a schematic.
+
 ## Results
 
 `signoff run signoff/trimcore.toml -j 2` ends SIGNOFF PASS: no DRC error in the KLayout deck or in Magic's full rules, a unique netgen match, and the planted layout fault caught by LVS. The core measures 129.2 by 191.3 um (24714 um2) and carries 1816 fF of extracted wiring capacitance. The folding nodes carry 76.3 fF (trimp) and 79.5 fF (trimn), and the outputs 116.9 fF (outp) and 110.9 fF (outn), counting coupling to every other net. Antenna and density rules are not run.
