@@ -38,9 +38,9 @@ Two things break when you make that change. First, `ota1_loop` reads a device pr
 
 ## Results
 
-`signoff run signoff/trimcore.toml -j 2` ends SIGNOFF PASS: no DRC error in the KLayout deck or in Magic's full rules, a unique netgen match, and the planted layout fault caught by LVS. The core measures 129.2 by 191.3 um (24714 um2) and carries 1816 fF of extracted wiring capacitance. The folding nodes carry 76.3 fF (trimp) and 79.5 fF (trimn), and the outputs 116.9 fF (outp) and 110.9 fF (outn), counting coupling to every other net. Antenna and density rules are not run.
+`signoff run signoff/trimcore.toml -j 2` on commit 6b4ee0f ends SIGNOFF PASS: no DRC error in the KLayout deck or in Magic's full rules, a unique netgen match, and the planted layout fault caught by LVS. The core measures 129.2 by 191.3 um (24714 um2) and carries 1816 fF of extracted wiring capacitance. The folding nodes carry 76.3 fF (trimp) and 79.5 fF (trimn), and the outputs 116.9 fF (outp) and 110.9 fF (outn), counting coupling to every other net. Antenna and density rules are not run.
 
-The rows below come from the extracted layout, with the bias leaf as a schematic. The trim range of the core alone is the row of `signoff/trimcore.toml`. The OTA1 rows come from `signoff sim` of a copy of `signoff/abetrim.toml` with the changes given above, and of a copy of `ota1_loop` without its device probe, one corner each. The schematic figures from the Results section of the project overview are given for comparison.
+The rows below come from the extracted layout, with the bias leaf as a schematic. The trim range of the core alone is the row of `signoff/trimcore.toml`. The OTA1 rows come from `signoff sim`, on the layout of the same commit, of a copy of `signoff/abetrim.toml` with the changes given above, and of a copy of `ota1_loop` without its device probe, one corner each. The schematic figures from the Results section of the project overview are given for comparison.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
