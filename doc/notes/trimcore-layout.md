@@ -52,7 +52,7 @@ The rows below come from the extracted layout, with the bias leaf as a schematic
 | ota1_cm_pm (deg) | at least 45 | 80.6 | 80.3 | 79.2 | 82.7 |
 | ota1_ugf (MHz), schematic | at least 100 | 183.3 | 220.6 | 151.1 | 237.9 |
 
-The extracted wiring takes 11 to 17 % off the unity-gain frequency, mostly through the output and folding-node tracks, and leaves the phase margin within 2 degrees of the schematic. With the same copy of the configuration, `trim_range` gave 30.54 mV at tt, and the stretch row untrimmed_sigma gave 3.42 mV over its 30 mismatch samples, above its 3 mV (schematic 2.62 mV). The same run on the previous row order, whose devices and nets were the same, gave 2.64 mV. The extracted netlist numbers its devices by position, so each row order hands the fixed-seed mismatch draws to other devices, and a 30-sample sigma moves by about 13 % from one draw to the next. The goal range_sigmas still holds (27.02 / 3.42 = 7.9 against 6), but untrimmed_sigma on the extracted core should be read from more samples before the drawn core replaces the schematics. The modulator, trim and startup benches were not run on the extracted core.
+The extracted wiring takes 11 to 17 % off the unity-gain frequency, mostly through the output and folding-node tracks, and leaves the phase margin within 2 degrees of the schematic. With the same copy of the configuration, `trim_range` gave 30.54 mV at tt, and the stretch row untrimmed_sigma gave 3.42 mV over its 30 mismatch samples, above its 3 mV (schematic 2.62 mV). The same run on the previous row order, whose devices and nets were the same, gave 2.64 mV. The extracted netlist numbers its devices by position, so each row order hands the fixed-seed mismatch draws to other devices, and a 30-sample sigma moves by about 13 % from one draw to the next. The goal range_sigmas still holds (27.02 / 3.42 = 7.9 against 6), but untrimmed_sigma on the extracted core should be read from more samples before the drawn core replaces the schematics. The modulator, trim and startup benches were not run on the extracted core. The deck that signoff writes for the modulator was checked to hold the extracted core in place of the trimcore level that the macro level includes.
 
 ## Failures met while drawing
 
