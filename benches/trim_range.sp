@@ -1,5 +1,7 @@
 * Trim range of the first OTA, unity-gain fixture
 .include spice/trimcore.spice
+* the bias leaf, for the configuration of the drawn core, which lists only trimcore
+.include build/netlist/bias.spice
 
 * supplies and reference
 vdd vdd 0 {vdd}
