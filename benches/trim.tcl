@@ -103,6 +103,7 @@ set log [simulate search [read_file [file join $root benches trim_search.sp]] $t
 if {[catch {
     set code [trimfig::code_value [trimfig::figure $log trim_code]]
     set done [trimfig::figure $log done_read]
+    set residual [trimfig::figure $log search_offset_mv]
 } message]} {
     give_up "search: $message"
 }
@@ -153,7 +154,9 @@ if {[catch {set offset [trimfig::input_offset $ota $latch $ratio]} message]} {
 }
 
 puts "trim_code = $code"
+puts "residual_mv = [format %.4f $residual]"
 puts "ota_offset_mv = [format %.4f $ota]"
+puts "drift_mv = [format %.4f [expr {$ota - $residual}]]"
 puts "latch_threshold_mv = [format %.4f $latch]"
 puts "strobe_delay_ns = [format %.3f $delay]"
 puts "resonator_ratio = [format %.5f $ratio]"

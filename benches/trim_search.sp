@@ -91,7 +91,7 @@ let done_read = done_v gt 0.85
 
 * input-referred offset in the unity-gain fixture, in normal mode with the stored code
 meas tran vod_use avg v(vod) from=12.3u to=12.5u
-let search_offset_mv = abs(vod_use) * 1000
+let search_offset_mv = vod_use * 1000
 print trim_code done_read search_offset_mv
 .endc
 
