@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The loop centres OTA2's output on the latch threshold, so a 20 mV latch offset reaches integrator 1 through Cg as g/a1 = 0.0256 of it (0.51 mV at the input), which neither the trim nor its offset read sees.
      - medium
      - The second deck of ``trim`` forces the latch inputs through a ramp of 1 mV a clock, up and down, and takes the threshold from the decisions. The figure adds Cg/Cs1 = 0.026 times that threshold to the OTA offset, with the sign of the loop, for the same mismatch sample.
-     - ``trim``, row trimmed_offset; the latch is not yet sized to the 4 mV that the budget asks for at ss_hot (see ``signoff/pending``).
+     - ``trim``, row trimmed_offset, which has not been run again since the latch was given a preamplifier; ``latch_threshold`` on the latch alone, 8 mismatch samples at every corner, from a scratch configuration (see the design note Latch threshold and the preamplifier).
    * - 12
      - A read exactly 112 clocks after trim_en coincides with the capture of the last bit, so a tester strobing on that edge can store bit 7 at its trial value.
      - high

@@ -12,4 +12,4 @@ The terms of sample 7 add up as follows:
 
 The sample needs code 40, so its untrimmed offset is one of the largest of the eight. The correction I_lad/gm1 moves with temperature because the ladder current follows the bias current while gm1 of the input pair does not, so a large correction drifts by about 0.45 to 0.5 mV between 27 C and -40 C. The StrongARM latch was sized for speed only, and its threshold spreads far more at -40 C than at 85 C (21.9 mV against 10.5 mV in the same sample).
 
-The fix is in two parts and is not made yet. The latch input and latch pairs must be sized so that the threshold stays near 4 mV at the extreme corners, and the ladder current must track gm1 over temperature, for example from a replica of the input pair. The row stays in `signoff/pending` with this figure until then.
+The fix is in two parts. The latch threshold must stay within about 4 mV at the extreme corners, which a preamplifier ahead of the StrongARM core now does for the latch alone (see the design note Latch threshold and the preamplifier). The ladder current must track gm1 over temperature, for example from a replica of the input pair, and that part is not made yet. The row stays in `signoff/pending` with this figure until the trim bench has been run again.
