@@ -98,10 +98,10 @@ let to = tdown
 meas tran supply avg i(vsup) from=$&from to=$&to
 let latch_idd_ua = -supply * 1e6
 
-let zeros_up = low_up / 5n
-let ones_down = high_down / 5n
-let trim_zeros_up = trim_low_up / 5n
-let trim_ones_down = trim_high_down / 5n
+let zeros_up = floor(low_up / 5n + 0.5)
+let ones_down = floor(high_down / 5n + 0.5)
+let trim_zeros_up = floor(trim_low_up / 5n + 0.5)
+let trim_ones_down = floor(trim_high_down / 5n + 0.5)
 let threshold_up = zeros_up * step - span
 let threshold_down = span - ones_down * step
 let latch_threshold_mv = (threshold_up + threshold_down) / 2
@@ -110,6 +110,16 @@ let trim_threshold_up = trim_zeros_up * trim_step - span
 let trim_threshold_down = span - trim_ones_down * trim_step
 let trim_threshold_mv = (trim_threshold_up + trim_threshold_down) / 2
 print zeros_up ones_down trim_zeros_up trim_ones_down
+
+* Check the sense on the first decision of each ramp, which the counts alone cannot see
+let half = v(vdd)[0] / 2
+let at = tup + 42.5n
+meas tran first_up find v(dec) at=$&at
+let at = tdown + 42.5n
+meas tran first_down find v(dec) at=$&at
+if (first_up gt half) | (first_down lt half)
+  echo Error: the first decisions of the ramps have the wrong sense
+end
 
 let outside = (zeros_up lt 0.5) | (zeros_up gt nramp - 0.5) | (ones_down lt 0.5) | (ones_down gt nramp - 0.5)
 let trim_outside = (trim_zeros_up lt 0.5) | (trim_zeros_up gt ntrim - 0.5) | (trim_ones_down lt 0.5) | (trim_ones_down gt ntrim - 0.5)
