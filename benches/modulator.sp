@@ -1,6 +1,6 @@
-Abetrim modulator: production trim, then DC inputs of -0.25 and +0.25 FS
+Abetrim modulator: production trim, then one DC input
 
-.include spice/abetrim.spice
+* The bench script includes the macro's levels and sets dc_input in FS.
 
 * supplies and reference current
 vsup vdd 0 {vdd}
@@ -42,14 +42,14 @@ rtc7 tcs7 tc7 200
 .model tester_reg d_dff(clk_delay=0.1n set_delay=0.1n reset_delay=0.1n ic=0 rise_delay=0.1n fall_delay=0.1n)
 .model tester_out dac_bridge(out_low=0 out_high={dvdd} out_undef={0.5*dvdd} input_load=1f t_rise=0.5n t_fall=0.5n)
 
-* input: -0.25 FS, then +0.25 FS after the first record, each through 200 ohm
-vinp inp 0 pwl(0 {0.5*vdd-0.125*vdd} 25.175u {0.5*vdd-0.125*vdd} 25.176u {0.5*vdd+0.125*vdd})
-vinn inn 0 pwl(0 {0.5*vdd+0.125*vdd} 25.175u {0.5*vdd+0.125*vdd} 25.176u {0.5*vdd-0.125*vdd})
+* input held from the start, through 200 ohm
+vinp inp 0 {0.5*vdd + 0.5*dc_input*vdd}
+vinn inn 0 {0.5*vdd - 0.5*dc_input*vdd}
 rinp inp vinp 200
 rinn inn vinn 200
 
-* record windows: 32 settling clocks and 256 averaged clocks each
-vrec rec 0 pwl(0 0 10.76u 0 10.7605u {vdd} 25.16u {vdd} 25.1605u 0 25.26u 0 25.2605u {vdd} 39.66u {vdd} 39.6605u 0)
+* record window: 32 settling clocks and 256 averaged clocks
+vrec rec 0 pwl(0 0 10.76u 0 10.7605u {vdd} 25.16u {vdd} 25.1605u 0)
 
 xdut vinp vinn clk iref en rst_n trim_en tc1 tc2 tc3 tc4 tc5 tc6 tc7 bs
 + r1 r2 r3 r4 r5 r6 r7 done vdd dvdd 0 abetrim
@@ -66,13 +66,14 @@ cr6 r6 0 20f
 cr7 r7 0 20f
 
 .control
+set num_threads=1
 save v(clk) v(bs) v(inp) v(inn) v(vdd) v(rec) v(done) v(trim_en) i(vsup) i(vdsup)
 + v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
-tran 1n 39.7u
+tran 1n 25.2u
 
-* supply current over both conversions
-meas tran ivdd avg i(vsup) from=10.8u to=39.65u
-meas tran ivddd avg i(vdsup) from=10.8u to=39.65u
+* supply current over the conversion
+meas tran ivdd avg i(vsup) from=10.8u to=25.15u
+meas tran ivddd avg i(vdsup) from=10.8u to=25.15u
 let idd_ma = -(ivdd + ivddd) * 1000
 print idd_ma
 

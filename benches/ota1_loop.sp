@@ -10,17 +10,48 @@ ven eny 0 pwl(0 0 200n 0 200.5n {dvdd})
 venhold enx eny 0
 ren enx en 50
 
-* CMFB clocks; the hold sources park them in phase 2, and en high, for .op and .ac
-vc1 c1x 0 pulse(0 {dvdd} 1n 0.5n 0.5n 22n 50n)
-vc1b c1bx 0 pulse({dvdd} 0 1n 0.5n 0.5n 22n 50n)
+* CMFB clocks; the hold sources park c1 or c2 high with en for .op and .ac
+vc1 c1y 0 pulse(0 {dvdd} 1n 0.5n 0.5n 22n 50n)
+vc1b c1by 0 pulse({dvdd} 0 1n 0.5n 0.5n 22n 50n)
 vc2 c2y 0 pulse(0 {dvdd} 26n 0.5n 0.5n 22n 50n)
 vc2b c2by 0 pulse({dvdd} 0 26n 0.5n 0.5n 22n 50n)
+vc1hold c1x c1y 0
+vc1bhold c1bx c1by 0
 vc2hold c2x c2y 0
 vc2bhold c2bx c2by 0
 rc1 c1x c1 50
 rc1b c1bx c1b 50
 rc2 c2x c2 50
 rc2b c2bx c2b 50
+
+* integrator phases, parked in one configuration for the whole run
+* 500 ohm is about the output resistance of the clock generator's drivers.
+vphase1 phase1 0 0
+bp1 p1x 0 v=v(dvdd)*v(phase1)
+bp1b p1bx 0 v=v(dvdd)*(1-v(phase1))
+bp1d p1dx 0 v=v(dvdd)*v(phase1)
+bp1db p1dbx 0 v=v(dvdd)*(1-v(phase1))
+bp2 p2x 0 v=v(dvdd)*(1-v(phase1))
+bp2b p2bx 0 v=v(dvdd)*v(phase1)
+bp2d p2dx 0 v=v(dvdd)*(1-v(phase1))
+bp2db p2dbx 0 v=v(dvdd)*v(phase1)
+rp1 p1x p1 500
+rp1b p1bx p1b 500
+rp1d p1dx p1d 500
+rp1db p1dbx p1db 500
+rp2 p2x p2 500
+rp2b p2bx p2b 500
+rp2d p2dx p2d 500
+rp2db p2dbx p2db 500
+
+* latch decision, trim mode off, and the input at common mode, through 200 ohm
+rdec dvdd dec 200
+rdecb decb 0 200
+rmode mode 0 200
+rshort short 0 200
+vinput input 0 {vdd/2}
+rvinp input vinp 200
+rvinn input vinn 200
 
 * trim code from selector sources set between runs
 vsel1 sel1 0 0
@@ -57,25 +88,23 @@ vsensen injn inn 0
 iinjp 0 injp 0
 iinjn 0 injn 0
 
-* integrator load: Ci1 as two 1 pF halves, Cs1, Cg, Cs2
-xcip1 sump outn sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
-xcip2 sump outn sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
-xcin1 sumn outp sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
-xcin2 sumn outp sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
-xcs1p sump s1p sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1 m=1
-xcs1n sumn s1n sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1 m=1
-xcgp sump ota2out sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 MF=1 m=1
-xcgn sumn ota2out sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 MF=1 m=1
-xcs2p outp s2p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xcs2n outn s2n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-vota2 ota2out 0 {vdd/2}
-vref ref 0 {vdd/2}
+* integrator 1 switches and capacitors on the summing nodes and outputs
+xsc1 vinp vinn sump sumn outp outn v2p v2n vcm vcmi dec decb mode short
++ p1 p1b p1d p1db p2 p2b p2d p2db en vdd 0 sc1
 
-* phase switches: Cs1 on the summing nodes in phase 2, Cs2 on the outputs in phase 1
-rphs1p s1p ref 1
-rphs1n s1n ref 1
-rphs2p s2p ref 1e12
-rphs2n s2n ref 1e12
+* integrator 2 switches and capacitors, with OTA2 holding its summing nodes and outputs
+xsc2 outp outn sum2p sum2n v2p v2n vcm vcmi dec decb
++ p1 p1b p1d p1db p2 p2b p2d p2db en vdd 0 sc2
+vsum2p sum2p vcmi 0
+vsum2n sum2n vcmi 0
+vout2p v2p vcm 0
+vout2n v2n vcm 0
+
+* estimated wire loads of integrator 1, as in the macro
+cwsump sump 0 5f
+cwsumn sumn 0 5f
+cwoutp outp 0 15f
+cwoutn outn 0 15f
 
 * DC return with the level shift vcm - vcmi; the inductors open it for .ac
 efbp fbp 0 vol='v(outn)-v(vcm)+v(vcmi)'
@@ -108,17 +137,8 @@ let cmsettled = vector(6)
 let run = 0
 
 foreach phase 1 2
-  if $phase = 1
-    alter rphs1p = 1e12
-    alter rphs1n = 1e12
-    alter rphs2p = 1
-    alter rphs2n = 1
-  else
-    alter rphs1p = 1
-    alter rphs1n = 1
-    alter rphs2p = 1e12
-    alter rphs2n = 1e12
-  end
+  let phase1_on = 2 - $phase
+  alter vphase1 dc = $&phase1_on
   foreach code 0 64 127
     echo "ota1_loop: phase $phase, code $code"
 
@@ -142,6 +162,8 @@ foreach phase 1 2
     alter rhold = 1e12
     alter lfbp = 1e-9
     alter lfbn = 1e-9
+    alter vc1hold dc = 0
+    alter vc1bhold dc = 0
     alter vc2hold dc = 0
     alter vc2bhold dc = 0
     alter venhold dc = 0
@@ -160,13 +182,18 @@ foreach phase 1 2
     let dvdd_level = v(dvdd)[length(time)-1]
     let dvdd_low = -dvdd_level
 
-    * hold the settled nodes, park the clocks in phase 2, open the DC return
+    * hold the settled nodes, park the CMFB clocks in this phase, open the DC return
     alter vhold dc = $&cmfb_settled
     alter rhold = 1
     alter lfbp = 1e9
     alter lfbn = 1e9
-    alter vc2hold dc = $&dvdd_level
-    alter vc2bhold dc = $&dvdd_low
+    if $phase = 1
+      alter vc1hold dc = $&dvdd_level
+      alter vc1bhold dc = $&dvdd_low
+    else
+      alter vc2hold dc = $&dvdd_level
+      alter vc2bhold dc = $&dvdd_low
+    end
     alter venhold dc = $&dvdd_level
     op
     let const.cmerrors[run] = (v(outp) + v(outn))/2 - v(vcm)

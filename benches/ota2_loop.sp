@@ -9,17 +9,48 @@ ven eny 0 pwl(0 0 200n 0 200.5n {dvdd})
 venhold enx eny 0
 ren enx en 50
 
-* CMFB clocks; the hold sources park them in phase 2, and en high, for .op and .ac
-vc1 c1x 0 pulse(0 {dvdd} 1n 0.5n 0.5n 22n 50n)
-vc1b c1bx 0 pulse({dvdd} 0 1n 0.5n 0.5n 22n 50n)
+* CMFB clocks; the hold sources park c1 or c2 high with en for .op and .ac
+vc1 c1y 0 pulse(0 {dvdd} 1n 0.5n 0.5n 22n 50n)
+vc1b c1by 0 pulse({dvdd} 0 1n 0.5n 0.5n 22n 50n)
 vc2 c2y 0 pulse(0 {dvdd} 26n 0.5n 0.5n 22n 50n)
 vc2b c2by 0 pulse({dvdd} 0 26n 0.5n 0.5n 22n 50n)
+vc1hold c1x c1y 0
+vc1bhold c1bx c1by 0
 vc2hold c2x c2y 0
 vc2bhold c2bx c2by 0
 rc1 c1x c1 50
 rc1b c1bx c1b 50
 rc2 c2x c2 50
 rc2b c2bx c2b 50
+
+* integrator phases and the latch strobe, parked in one configuration for the whole run
+* 500 ohm is about the output resistance of the clock generator's drivers.
+vphase1 phase1 0 0
+bp1 p1x 0 v=v(dvdd)*v(phase1)
+bp1b p1bx 0 v=v(dvdd)*(1-v(phase1))
+bp1d p1dx 0 v=v(dvdd)*v(phase1)
+bp1db p1dbx 0 v=v(dvdd)*(1-v(phase1))
+bp2 p2x 0 v=v(dvdd)*(1-v(phase1))
+bp2b p2bx 0 v=v(dvdd)*v(phase1)
+bp2d p2dx 0 v=v(dvdd)*(1-v(phase1))
+bp2db p2dbx 0 v=v(dvdd)*v(phase1)
+bstrobe strobex 0 v=v(dvdd)*v(phase1)
+rp1 p1x p1 500
+rp1b p1bx p1b 500
+rp1d p1dx p1d 500
+rp1db p1dbx p1db 500
+rp2 p2x p2 500
+rp2b p2bx p2b 500
+rp2d p2dx p2d 500
+rp2db p2dbx p2db 500
+rstrobe strobex strobe 500
+
+* trim mode off, and the input at common mode, through 200 ohm
+rmode mode 0 200
+rshort short 0 200
+vinput input 0 {vdd/2}
+rvinp input vinp 200
+rvinn input vinn 200
 
 xbias iref en vbp vbpc vbnc vbn vcm vcmi vdd 0 bias
 xota inp inn outp outn vcm vbp vbpc vbnc vbn c1 c1b c2 c2b en vdd 0 ota2
@@ -32,25 +63,33 @@ vsensen injn inn 0
 iinjp 0 injp 0
 iinjn 0 injn 0
 
-* integrator load: Ci2, Cs2 and Cd2 on the summing nodes, Cg and the latch on the outputs
-xcip sump outn sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1 m=1
-xcin sumn outp sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1 m=1
-xcs2p sump s2p sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xcs2n sumn s2n sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xcd2p sump d2p sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1 m=1
-xcd2n sumn d2n sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1 m=1
-xcgp outp ota1sum sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 MF=1 m=1
-xcgn outn ota1sum sky130_fd_pr__cap_mim_m3_1 W=2.4 L=2.4 MF=1 m=1
-clatchp outp 0 5f
-clatchn outn 0 5f
-vota1sum ota1sum 0 0.4
-vref ref 0 {vdd/2}
+* integrator 2 switches and capacitors on the summing nodes and outputs
+xsc2 v1p v1n sump sumn outp outn vcm vcmi dec decb
++ p1 p1b p1d p1db p2 p2b p2d p2db en vdd 0 sc2
 
-* phase switches: Cs2 and Cd2 on the summing nodes in phase 2 only
-rphs2p s2p ref 1
-rphs2n s2n ref 1
-rphd2p d2p ref 1
-rphd2n d2n ref 1
+* integrator 1 switches and capacitors, with OTA1 holding its summing nodes and outputs;
+* its resonator capacitor samples OTA2's outputs
+xsc1 vinp vinn sum1p sum1n v1p v1n outp outn vcm vcmi dec decb mode short
++ p1 p1b p1d p1db p2 p2b p2d p2db en vdd 0 sc1
+vsum1p sum1p vcmi 0
+vsum1n sum1n vcmi 0
+vout1p v1p vcm 0
+vout1n v1n vcm 0
+
+* latch on OTA2's outputs, as in the macro; it drives the DAC switches
+xlatch outp outn v1p v1n mode strobe dec decb vdd 0 latch
+
+* The inputs are equal at the operating point, so start the latch on a decision
+* in phase 1 to keep .op off its balanced state.
+.nodeset v(xlatch.on)=0 v(xlatch.op)=1.7 v(xlatch.q)=1.7 v(xlatch.qb)=0
+
+* estimated wire loads of integrator 2 and the decision lines, as in the macro
+cwsump sump 0 3f
+cwsumn sumn 0 3f
+cwoutp outp 0 10f
+cwoutn outn 0 10f
+cwdec dec 0 20f
+cwdecb decb 0 20f
 
 * DC return with the level shift vcm - vcmi; the inductors open it for .ac
 efbp fbp 0 vol='v(outn)-v(vcm)+v(vcmi)'
@@ -83,20 +122,15 @@ let run = 0
 
 foreach phase 1 2
   echo "ota2_loop: phase $phase"
-  if $phase = 1
-    let switch_r = 1e12
-  else
-    let switch_r = 1
-  end
-  alter rphs2p = $&switch_r
-  alter rphs2n = $&switch_r
-  alter rphd2p = $&switch_r
-  alter rphd2n = $&switch_r
+  let phase1_on = 2 - $phase
+  alter vphase1 dc = $&phase1_on
 
   * settle the CMFB and summing nodes with the clocks running
   alter rhold = 1e12
   alter lfbp = 1e-9
   alter lfbn = 1e-9
+  alter vc1hold dc = 0
+  alter vc1bhold dc = 0
   alter vc2hold dc = 0
   alter vc2bhold dc = 0
   alter venhold dc = 0
@@ -115,16 +149,23 @@ foreach phase 1 2
   let dvdd_level = v(dvdd)[length(time)-1]
   let dvdd_low = -dvdd_level
 
-  * hold the settled nodes, park the clocks in phase 2, open the DC return
+  * hold the settled nodes, park the CMFB clocks in this phase, open the DC return
   alter vhold dc = $&cmfb_settled
   alter rhold = 1
   alter lfbp = 1e9
   alter lfbn = 1e9
-  alter vc2hold dc = $&dvdd_level
-  alter vc2bhold dc = $&dvdd_low
+  if $phase = 1
+    alter vc1hold dc = $&dvdd_level
+    alter vc1bhold dc = $&dvdd_low
+  else
+    alter vc2hold dc = $&dvdd_level
+    alter vc2bhold dc = $&dvdd_low
+  end
   alter venhold dc = $&dvdd_level
   op
   let const.cmerrors[run] = (v(outp) + v(outn))/2 - v(vcm)
+  echo "latch at the operating point: on, op, dec"
+  print v(xlatch.on) v(xlatch.op) v(dec)
 
   * differential loop gain by voltage and current injection
   alter vinjp ac = 0.5

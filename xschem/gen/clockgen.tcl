@@ -5,10 +5,8 @@ set g vss
 
 # Delay and buffer sizes
 set rlength 3.5
-set cwide 9.3
+set cwide 10
 set cnarrow 6.2
-set wout 8
-set wmid 1.2
 
 proc width {value} {
     return [format %.2f [expr {max(0.42, $value)}]]
@@ -52,28 +50,34 @@ mim cb2 $::cnarrow $::cnarrow nb2r $g
 inverter ib4 nb2r b2 0.5 1 $d $g
 
 # Gate and buffer one phase pair. The true output takes three inverters and
-# the complement two, with the fanout of the short path raised to match delay.
-proc phase_driver {name phase gate true complement scale} {
+# the complement two. Each output inverter drives its load at a fan-out of
+# about 4 (3.8 fF of input per um of nfet width), and the first complement
+# inverter is one fifth of its output stage so that the short path does not
+# lead the long one.
+proc phase_driver {name phase gate true complement wtrue wcomplement} {
     set d dvdd
     set g vss
-    set k $scale
-    nand2 ${name}g $phase $gate ${name}_g [width [expr {2 * $k}]] [width [expr {2 * $k}]] $d $g "gating nand"
-    inverter ${name}t1 ${name}_g ${name}_t1 [width [expr {0.5 * $k}]] [width [expr {1 * $k}]] $d $g
-    inverter ${name}t2 ${name}_t1 ${name}_t2 [width [expr {1.5 * $k}]] [width [expr {3 * $k}]] $d $g
-    inverter ${name}t3 ${name}_t2 $true [width [expr {$::wout * $k}]] [width [expr {2 * $::wout * $k}]] $d $g "output edge under 0.5 ns at ss_hot"
-    inverter ${name}c1 ${name}_g ${name}_c1 [width [expr {$::wmid * $k}]] [width [expr {2 * $::wmid * $k}]] $d $g "matched to the three-stage path"
-    inverter ${name}c2 ${name}_c1 $complement [width [expr {$::wout * $k}]] [width [expr {2 * $::wout * $k}]] $d $g
+    set wt2 [width [expr {$wtrue / 4.0}]]
+    set wc1 [width [expr {$wcomplement / 5.0}]]
+    nand2 ${name}g $phase $gate ${name}_g 1 1 $d $g "gating nand"
+    inverter ${name}t1 ${name}_g ${name}_t1 0.42 0.84 $d $g
+    inverter ${name}t2 ${name}_t1 ${name}_t2 $wt2 [width [expr {2 * $wt2}]] $d $g
+    inverter ${name}t3 ${name}_t2 $true $wtrue [width [expr {2 * $wtrue}]] $d $g
+    inverter ${name}c1 ${name}_g ${name}_c1 $wc1 [width [expr {2 * $wc1}]] $d $g "matched to the three-stage path"
+    inverter ${name}c2 ${name}_c1 $complement $wcomplement [width [expr {2 * $wcomplement}]] $d $g
 }
 
+# Loads in fF, leaf gates plus wire: p1 35, p1b 20, p1d 58, p1db 104, p2 36,
+# p2b 20, p2d 44, p2db 47, c1 and c2 19, c1b and c2b 21, strobe 27
 group "Integrator phases, held while mode is high"
-phase_driver dp1 a1 run p1 p1b 1
-phase_driver dp1d a2 run p1d p1db 1
-phase_driver dp2 b1 run p2 p2b 1
-phase_driver dp2d b2 run p2d p2db 1
+phase_driver dp1 a1 run p1 p1b 2.4 1.3
+phase_driver dp1d a2 run p1d p1db 3.8 6.8
+phase_driver dp2 b1 run p2 p2b 2.4 1.3
+phase_driver dp2d b2 run p2d p2db 2.9 3.1
 
 group "Common-mode feedback phases and strobe"
-phase_driver dc1 a1 en c1 c1b 0.34
-phase_driver dc2 b1 en c2 c2b 0.34
+phase_driver dc1 a1 en c1 c1b 1.3 1.4
+phase_driver dc2 b1 en c2 c2b 1.3 1.4
 inverter is1 dc1_g s1 0.5 1 $d $g "strobe from the c1 gate"
 inverter is2 s1 s2 1 2 $d $g
 inverter is3 s2 strobe 2 4 $d $g
