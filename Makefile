@@ -6,7 +6,7 @@ CELLS := ota1 ota2 trim_ladder trim_mirror sc1 sc2 latch clockgen bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists logic modulator test unit-test signoff pending schematics flow clean
+.PHONY: all build netlists logic modulator clock-timing test unit-test signoff pending schematics flow clean
 
 all: build modulator
 
@@ -27,6 +27,10 @@ build/netlist/%.spice: xschem/%.sch $(XSCHEMRC)
 # Run the whole modulator at the typical corner
 modulator: build
 	signoff sim signoff/abetrim.toml modulator --corner tt
+
+# Measure the clock lines' loads, then the clock generator's timing and run time
+clock-timing: build
+	signoff sim tests/cases/clockgen.toml clock_loads clockgen --corner tt,ff_cold
 
 test: build unit-test logic-test signoff pending
 

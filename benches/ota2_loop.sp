@@ -79,9 +79,12 @@ vout1n v1n vcm 0
 * latch on OTA2's outputs, as in the macro; it drives the DAC switches
 xlatch outp outn v1p v1n mode strobe dec decb vdd 0 latch
 
-* The inputs are equal at the operating point, so start the latch on a decision
-* in phase 1 to keep .op off its balanced state.
-.nodeset v(xlatch.on)=0 v(xlatch.op)=1.7 v(xlatch.q)=1.7 v(xlatch.qb)=0
+* Hold the latch on one decision, because its inputs are equal at the operating
+* point and .op would find its balanced state or either decision. Each pull-down
+* acts on a node that then sits at 0 V, so it carries no current; the one on the
+* core output is closed in phase 1 only, when the strobe is high.
+rpullon xlatch.on 0 1e12
+rpullqb xlatch.qb 0 1k
 
 * estimated wire loads of integrator 2 and the decision lines, as in the macro
 cwsump sump 0 3f
@@ -110,7 +113,7 @@ icmn 0 outn 0
 
 .control
 set num_threads=1
-save outp outn vcm vdd dvdd xota.cmfb xota.tail sump sumn inp inn
+save outp outn vcm vdd dvdd xota.cmfb xota.tail sump sumn inp inn xlatch.on xlatch.op dec
 + vinjp#branch vinjn#branch vsensep#branch vsensen#branch @m.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 setplot const
 let ugfs = vector(2)
@@ -124,6 +127,11 @@ foreach phase 1 2
   echo "ota2_loop: phase $phase"
   let phase1_on = 2 - $phase
   alter vphase1 dc = $&phase1_on
+  if $phase = 1
+    alter rpullon = 1k
+  else
+    alter rpullon = 1e12
+  end
 
   * settle the CMFB and summing nodes with the clocks running
   alter rhold = 1e12

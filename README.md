@@ -50,7 +50,17 @@ You need a machine with the SKY130 kit under `$PDK_ROOT`, ngspice 45 with d_cosi
 | `make` | Netlists the leaf schematics, compiles the trim logic for ngspice and runs the whole modulator at the typical corner |
 | `make test` | Builds, runs the unit tests and the logic bench, runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` |
 
-CI (`.ci/run`) installs what it needs and calls `make test`. In the CI run of commit a150d3e, `make test` took 3626 s on 8 cores, far longer than the 30 minutes aimed at. Its longest run is the modulator bench at ff_cold (48 minutes), where the clock generator's phase drivers need several times more Newton iterations at -40 C than at 27 C, and the eight cores stayed busy for the first 50 minutes of the run, so the sum of the runs bounds the wall time as much as that one run does.
+CI (`.ci/run`) installs what it needs and calls `make test`. In the CI run of commit a150d3e, `make test` took 3626 s on 8 cores, far longer than the 30 minutes aimed at. Its longest run was the modulator bench at ff_cold (48 minutes), where the clock generator's phase drivers needed several times more Newton iterations at -40 C than at 27 C, and the eight cores stayed busy for the first 50 minutes of the run, so the sum of the runs bounds the wall time as much as that one run does.
+
+The phase drivers have since been sized to their loads, which halves the clock generator's iterations at ff_cold, and the modulator bench now runs its two DC inputs as two decks at once. The wall times below are single runs of `signoff sim -j 2` on the schematic, on a machine shared with other jobs. A whole `make test` has not been timed since.
+
+| Bench | Cores a run | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| `modulator` | 2 | 14.7 min | | 24.6 min |
+| `ota1_loop` | 1 | 2.8 min | 3.0 min | 3.0 min |
+| `ota2_loop` | 1 | | | |
+
+The modulator run at ff_cold is close to the 25 minutes that a single run may take.
 
 ## Testbenches
 
@@ -58,8 +68,8 @@ Each transient starts with `en` low and runs the production sequence of the macr
 
 | Bench | What it runs | Rows |
 |---|---|---|
-| `modulator` | Start-up, production trim, then -0.25 and +0.25 FS with 32 clocks to settle and a 256-clock triangular average of the bitstream each | function_typical, dc_tracking, supply_current |
-| `ota1_loop`, `ota2_loop` | A clocked transient settles the CMFB and summing nodes, then .ac breaks the loop in both phase configurations (OTA1 at codes 0, 64 and 127) | ota1 and ota2 rows |
+| `modulator` | Two decks that run at the same time, one at -0.25 FS and one at +0.25 FS. Each runs start-up, the production trim and then its input with 32 clocks to settle and a 256-clock triangular average of the bitstream. The error is the worse of the two and the supply current their mean | function_typical, dc_tracking, supply_current |
+| `ota1_loop`, `ota2_loop` | The OTA with the `sc1` and `sc2` leaves on its summing nodes and outputs (OTA2 also with the `latch` leaf), with the integrator phases parked through 500 ohm in one phase configuration at a time. A clocked transient settles the CMFB and summing nodes, then .ac breaks the loop (OTA1 at codes 0, 64 and 127) | ota1 and ota2 rows |
 | `trim_range` | Trim core and bias in a unity-gain fixture at codes 0 and 127 | trim_range, untrimmed_sigma |
 | `trim` | Two decks of one mismatch sample: the production search at 27 C and 1.8 V, then the code held on the static pins at the corner, with OTA1's offset read in a unity-gain fixture and the latch threshold from an up and down ramp on its inputs. The figure adds 0.026 (Cg/Cs1) of the latch threshold, which reaches the input through the resonator | trimmed_offset |
 | `startup` | `en` rises with every CMFB capacitor uncharged | startup |

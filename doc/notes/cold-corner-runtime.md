@@ -4,6 +4,63 @@ In the first full CI run the modulator bench at ff_cold was stopped by signoff a
 
 The clock generator alone shows the cause. Over 2 us it needs 125,000 Newton iterations for 9,100 time points at ff_cold, against 20,600 for 4,600 at tt. The same block at ff and 27 C needs 22,800, and at tt and -40 C 50,000, so the cost comes from the cold models, not from the faster edges or the higher supply. Waveforms show no oscillation. The options method=gear, trtol, xmu, vntol, abstol, gmin and rshunt changed the count by less than 10 %, and chgtol=1e-13 costs about 15 % here.
 
-The modulator bench now has a limit of 120 minutes a run and the trim bench 60 minutes, so the ff_cold runs finish. Other corners are not affected.
+The trim bench has a limit of 60 minutes a run, so its ff_cold runs finish. The modulator bench had 120 minutes until it was split into two decks (see below), and now has the default limit of 30 minutes.
 
 A second look with the clock generator alone over 2 us (ngspice 45, one thread) puts the cost in the four integrator-phase drivers, not in the non-overlap core. With estimated gate loads of 20 to 120 fF on its outputs the block needs 150,800 iterations at ff_cold against 21,000 at tt; without the phase drivers it needs 51,700 at ff_cold, and the non-overlap core alone 19,100 against 12,600 at tt. Two equal inverters of 8 um and 16 um in a chain need 2.2 times the iterations at -40 C that they need at 27 C, while one such inverter into a linear 20 fF load needs 1.1 times. Splitting the devices into fingers or into parallel instances changes little, so the cost is the cold model of a wide nfet driving another wide gate, not a width bin. Halving the output inverters of the drivers cuts the count to 100,300, and leaving out the p1b and p2b drivers, which load only their wire, to 121,100; neither brings ff_cold near tt, and neither is in the design. chgtol at the kit's default of 1e-14 cuts the unloaded block's count at ff_cold by 6 % and doubles it at tt.
+
+## Phase drivers sized to their loads
+
+The loads of the clock lines were measured on the leaves themselves. The deck clock_loads in tests/cases steps each line once with every other net of `sc1`, `sc2`, `latch` and the CMFB switches of both OTAs held at its rest level, and takes the charge drawn over the swing. The wire loads are those of the macro. One inverter of 1 um nfet and 2 um pfet has 3.8 fF of input, which is the unit used for sizing. `make clock-timing` runs both decks.
+
+| Line | Leaf gates (fF, tt) | Wire (fF) | Output inverter before (nfet/pfet um) | After |
+|---|---|---|---|---|
+| p1 | 15.4 | 20 | 8/16 | 2.4/4.8 |
+| p1b | 0 | 20 | 8/16 | 1.3/2.6 |
+| p1d | 37.8 | 20 | 8/16 | 3.8/7.6 |
+| p1db | 84.4 | 20 | 8/16 | 6.8/13.6 |
+| p2 | 16.1 | 20 | 8/16 | 2.4/4.8 |
+| p2b | 0 | 20 | 8/16 | 1.3/2.6 |
+| p2d | 24.2 | 20 | 8/16 | 2.9/5.8 |
+| p2db | 27.4 | 20 | 8/16 | 3.1/6.2 |
+| c1, c2 | 4.1, 3.9 | 15 | 2.72/5.44 | 1.3/2.6 |
+| c1b, c2b | 6.3 | 15 | 2.72/5.44 | 1.4/2.8 |
+| strobe | 17.2 | 10 | 2/4 | unchanged |
+
+Each output inverter now drives its load at a fan-out of about 4. The inverter before it is a quarter of its size, the first inverter of the true path and the gating NAND are near minimum, and the first complement inverter is a fifth of its output stage. The strobe chain already ran at a fan-out of about 3.6 and was left alone. Note that the latch's strobe input will grow with a larger latch, and the strobe chain must then be sized again.
+
+The deck clockgen in tests/cases runs the clock generator alone for 2 us with these loads as capacitors, with the clock, enable and time step (1 ns) of the modulator bench, and reports the iterations of that run. The figures below are from `signoff sim` on the schematic, one thread a run, on a machine shared with other jobs, so the times are a guide only.
+
+| Clock generator | Corner | Iterations | Time points | Analysis time (s) |
+|---|---|---|---|---|
+| Before (commit dd2687e) | tt | 20,029 | 4,307 | 5.2 to 5.7 |
+| Before | ff_cold | 162,181 | 9,913 | 46 to 52 |
+| Drivers sized, non-overlap capacitors unchanged | tt | 19,638 | 4,101 | 6.0 |
+| Drivers sized, non-overlap capacitors unchanged | ff_cold | 95,054 | 7,164 | 31 |
+| Drivers sized, non-overlap capacitors at 10 um | tt | 20,239 | 4,301 | 6.4 |
+| Drivers sized, non-overlap capacitors at 10 um | ff_cold | 80,715 | 6,514 | 23 |
+
+The ff_cold count halved, and the analysis time with it. It is still four times the tt count. Runs of the final netlist at ff_cold with parts taken out show where the rest goes.
+
+| Part of the final clock generator at ff_cold | Iterations |
+|---|---|
+| Whole block | 80,715 |
+| Without the CMFB drivers and the strobe chain | 77,035 |
+| Without the four integrator-phase drivers | 60,477 |
+| The six gating NANDs alone on the non-overlap core, outputs unloaded | 66,195 |
+| One gating NAND alone on a1 | 27,700 |
+| The same with its two-device nfet stack replaced by one nfet | 27,776 |
+| The non-overlap core with 10 fF on each of a1, a2, b1 and b2 | 18,836 |
+| The non-overlap core alone | 18,700 |
+
+So the cost now sits in the gates that the core's phase nodes drive, not in their load or in the NAND stack. Each gate input on a1, a2, b1 or b2 adds about 9,000 iterations at ff_cold. These nodes come out of small inverters fed by the RC delays, so the likely cause is that a gate on such an edge spends a long time near its switching point, where the cold models need many iterations. This was not checked further. Fewer gates on those four nodes (one buffer on a1 and b1 that feeds both the integrator-phase and the CMFB gating) would be the next step.
+
+## Modulator in two decks
+
+The `modulator` bench is now a command bench that writes one deck for each DC input and runs both at the same time. Each deck runs start-up, the production trim and then its input (-0.25 or +0.25 FS, held from the start) for 32 clocks to settle and 256 clocks of triangular average, so each transient is 25.2 us instead of 39.7 us. The figures below come from `signoff sim signoff/abetrim.toml modulator -j 2` on the schematic with the resized clock generator.
+
+| Corner | Wall time | dc_error_pct (worse input) | idd_ma (mean) | Trim code |
+|---|---|---|---|---|
+| tt | 14 min 39 s | 0.254 (-0.25 FS: 0.230, +0.25 FS: 0.254) | 1.662 | 58 |
+| ff_cold | 24 min 33 s | 0.218 (-0.25 FS: 0.218, +0.25 FS: 0.194) | 1.664 | 58 |
+
+In the CI run of commit a150d3e, which ran both inputs in one transient with the old clock generator, the tt figures were 0.303 % FS and 1.672 mA, and the ff_cold run took 48 minutes. The +0.25 FS input now has its own start-up instead of a step from -0.25 FS 32 clocks before its record, and the clock generator has changed, so the figures are not expected to agree exactly. During the ff_cold run the load average of the machine was about 9 on 8 cores, so the 24.5 minutes are close to the 25-minute limit of the bench, and the limit must be watched in CI.
