@@ -70,6 +70,7 @@ set num_threads=1
 save v(clk) v(bs) v(inp) v(inn) v(vdd) v(rec) v(done) v(trim_en) i(vsup) i(vdsup)
 + v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 tran 1n 25.2u
+rusage traniter tranpoints trantime
 
 * supply current over the conversion
 meas tran ivdd avg i(vsup) from=10.8u to=25.15u

@@ -54,3 +54,23 @@ The .ac loop break of ota1_loop (voltage and current injection at the OTA inputs
 
 The method agrees with the hand result to within 0.03 % in UGF and 0.02 degrees in phase margin, so the benches were left as they were. The voltage ratio Tv alone would read the UGF 8 to 16 % high, because the input capacitance loads the break point.
 
+
+## Loop benches with the switch network
+
+ota1_loop and ota2_loop used to load the OTAs with kit MIM capacitors in the bench and 1-ohm phase resistors. They now hold the `sc1` and `sc2` leaves, joined as in the macro, so the switch resistance, the switch and DAC decode parasitics and the capacitors' own parasitics are in the loop gain. ota2_loop also holds the `latch` leaf on OTA2's outputs, driving the DAC decode of both leaves. The other OTA of each bench is a fixture. Its summing nodes are tied to vcmi and its outputs to vcm.
+
+The integrator phases are parked through 500 ohm, which is about the output resistance of the clock generator's drivers, in one phase configuration for the whole run, and the CMFB clocks are parked in the matching phase (c1 in phase 1, c2 in phase 2) for .op and .ac. In phase 1 the strobe is high, as in the macro. The latch's inputs are equal at the operating point, so a first version of ota2_loop left .op to pick the latch state, and at ff_cold it found the balanced state of the StrongARM core (both outputs at 0.72 V) in phase 1, and the set-reset latch came out in either state in phase 2. The bench now holds the core and the set-reset latch on one decision (dec high) with pull-downs on nodes that then sit at 0 V. The decision selects which DAC switch, pfet or nfet, ties Cd2 and Cs1 to their references in phase 2. At ss_hot it moved OTA2's phase-2 UGF from 102 MHz (dec low, in the first version) to 85 MHz (dec high), while the phase margin stayed at 87.2 degrees. Both OTAs are measured with dec high only.
+
+The figures below come from `signoff sim signoff/abetrim.toml BENCH --corner CORNER -j 2` on the schematic, with the clock drivers sized to their loads. The figures before the change are those of the CI run of commit a150d3e.
+
+| Row | tt before | tt | ss_hot before | ss_hot | ff_cold before | ff_cold |
+|---|---|---|---|---|---|---|
+| ota1_ugf (MHz) | 183.3 | 179.9 | 151.1 | 151.4 | 237.9 | 230.5 |
+| ota1_pm (deg) | 85.7 | 88.5 | 85.9 | 90.6 | 84.9 | 87.0 |
+| ota1_ugf_shift (%) | 0.76 | 0.84 | 0.76 | 0.85 | 0.76 | 0.78 |
+| ota1_pm_shift (%) | 0.10 | 0.05 | 0.10 | 0.07 | 0.10 | 0.04 |
+| ota1_cm_pm (deg) | 80.0 | 83.8 | 78.3 | 82.4 | 81.9 | 85.0 |
+| ota2_pm (deg) | 87.2 | 86.2 | 87.4 | 87.2 | 86.2 | 85.6 |
+| ota2_cm_pm (deg) | 75.9 | 79.6 | 75.8 | 78.9 | 77.1 | 80.6 |
+
+OTA1's worse phase is phase 1 at every corner (UGF 241, 202 and 309 MHz at tt, ss_hot and ff_cold, against 180, 151 and 231 MHz in phase 2, which sets ota1_ugf). The output common mode at the operating point is 3.5 to 3.7 mV from vcm at tt, -1.2 to -1.5 mV at ss_hot and 5.1 to 5.3 mV at ff_cold for OTA1, and -6.5, -12.3 and -4.1 mV for OTA2. OTA1's tail headroom is 0.51, 0.39 and 0.63 V. ss_cold was not run with the new load.

@@ -32,12 +32,12 @@ The deck clockgen in tests/cases runs the clock generator alone for 2 us with th
 
 | Clock generator | Corner | Iterations | Time points | Analysis time (s) |
 |---|---|---|---|---|
-| Before (commit dd2687e) | tt | 20,029 | 4,307 | 5.2 to 5.7 |
-| Before | ff_cold | 162,181 | 9,913 | 46 to 52 |
+| Before (commit dd2687e) | tt | 20,029 | 4,307 | 5.2 to 7.4 |
+| Before | ff_cold | 162,181 | 9,913 | 46 to 64 |
 | Drivers sized, non-overlap capacitors unchanged | tt | 19,638 | 4,101 | 6.0 |
-| Drivers sized, non-overlap capacitors unchanged | ff_cold | 95,054 | 7,164 | 31 |
-| Drivers sized, non-overlap capacitors at 10 um | tt | 20,239 | 4,301 | 6.4 |
-| Drivers sized, non-overlap capacitors at 10 um | ff_cold | 80,715 | 6,514 | 23 |
+| Drivers sized, non-overlap capacitors unchanged | ff_cold | 95,054 | 7,164 | 24 to 31 |
+| Drivers sized, non-overlap capacitors at 10 um | tt | 20,239 | 4,301 | 6.4 to 7.7 |
+| Drivers sized, non-overlap capacitors at 10 um | ff_cold | 80,715 | 6,514 | 23 to 24 |
 
 The ff_cold count halved, and the analysis time with it. It is still four times the tt count. Runs of the final netlist at ff_cold with parts taken out show where the rest goes.
 
@@ -54,6 +54,16 @@ The ff_cold count halved, and the analysis time with it. It is still four times 
 
 So the cost now sits in the gates that the core's phase nodes drive, not in their load or in the NAND stack. Each gate input on a1, a2, b1 or b2 adds about 9,000 iterations at ff_cold. These nodes come out of small inverters fed by the RC delays, so the likely cause is that a gate on such an edge spends a long time near its switching point, where the cold models need many iterations. This was not checked further. Fewer gates on those four nodes (one buffer on a1 and b1 that feeds both the integrator-phase and the CMFB gating) would be the next step.
 
+The timing comes from a second transient in the same deck, over 600 ns with a 10 ps step, because the 1 ns run steps over the edges. It is read at the clock edges at 525 and 550 ns, at 50 % crossings for the gaps and 10 and 90 % for the edges. The non-overlap gap is taken from the last of the four lines of one phase turning off (true and complement) to the first of the other phase turning on. The lag is the least delay from p1 to p1d (and p2 to p2d) at the same edge, and the skew the largest offset of a complement from its true output.
+
+| Clock generator | Corner | Non-overlap (ns) | Delayed-phase lag (ns) | Complement skew (ns) | Slowest edge (ns) |
+|---|---|---|---|---|---|
+| Before | tt | 1.43 | 0.87 | 0.042 | 0.11 |
+| Before | ff_cold | 1.02 | 0.63 | 0.039 | 0.09 |
+| Drivers sized, non-overlap capacitors unchanged | ff_cold | 0.96 | 0.59 | 0.034 | 0.10 |
+| Drivers sized, non-overlap capacitors at 10 um | tt | 1.53 | 0.82 | 0.046 | 0.12 |
+| Drivers sized, non-overlap capacitors at 10 um | ff_cold | 1.09 | 0.59 | 0.034 | 0.10 |
+
 ## Modulator in two decks
 
 The `modulator` bench is now a command bench that writes one deck for each DC input and runs both at the same time. Each deck runs start-up, the production trim and then its input (-0.25 or +0.25 FS, held from the start) for 32 clocks to settle and 256 clocks of triangular average, so each transient is 25.2 us instead of 39.7 us. The figures below come from `signoff sim signoff/abetrim.toml modulator -j 2` on the schematic with the resized clock generator.
@@ -63,4 +73,4 @@ The `modulator` bench is now a command bench that writes one deck for each DC in
 | tt | 14 min 39 s | 0.254 (-0.25 FS: 0.230, +0.25 FS: 0.254) | 1.662 | 58 |
 | ff_cold | 24 min 33 s | 0.218 (-0.25 FS: 0.218, +0.25 FS: 0.194) | 1.664 | 58 |
 
-In the CI run of commit a150d3e, which ran both inputs in one transient with the old clock generator, the tt figures were 0.303 % FS and 1.672 mA, and the ff_cold run took 48 minutes. The +0.25 FS input now has its own start-up instead of a step from -0.25 FS 32 clocks before its record, and the clock generator has changed, so the figures are not expected to agree exactly. During the ff_cold run the load average of the machine was about 9 on 8 cores, so the 24.5 minutes are close to the 25-minute limit of the bench, and the limit must be watched in CI.
+In the CI run of commit a150d3e, which ran both inputs in one transient with the old clock generator, the tt figures were 0.303 % FS and 1.672 mA, and the ff_cold run took 48 minutes. The +0.25 FS input now has its own start-up instead of a step from -0.25 FS 32 clocks before its record, and the clock generator has changed, so the figures are not expected to agree exactly. During the ff_cold run the load average of the machine was about 9 on 8 cores, so the 24.5 minutes are close to the 25 minutes that a single run may take, and the time must be watched in CI.
