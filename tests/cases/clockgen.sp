@@ -28,6 +28,7 @@ clstrobe strobe 0 27.2f
 .control
 set num_threads=1
 save dvdd clk en p1 p1b p1d p1db p2 p2b p2d p2db c1 c1b c2 c2b strobe
+
 * run time with the time step of the modulator bench
 tran 1n 2u
 rusage traniter tranpoints trantime

@@ -58,9 +58,9 @@ The phase drivers have since been sized to their loads, which halves the clock g
 |---|---|---|---|---|
 | `modulator` | 2 | 14.7 min | | 24.6 min |
 | `ota1_loop` | 1 | 2.8 min | 3.0 min | 3.0 min |
-| `ota2_loop` | 1 | | | |
+| `ota2_loop` | 1 | 0.8 min | 0.8 min | 0.9 min |
 
-The modulator run at ff_cold is close to the 25 minutes that a single run may take.
+The modulator run at ff_cold is close to the 25 minutes that a single run may take. The loop benches became slower with the switch network as their load (at tt, ota1_loop took 1.4 min and ota2_loop 0.2 min before).
 
 ## Testbenches
 

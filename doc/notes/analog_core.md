@@ -73,4 +73,4 @@ The figures below come from `signoff sim signoff/abetrim.toml BENCH --corner COR
 | ota2_pm (deg) | 87.2 | 86.2 | 87.4 | 87.2 | 86.2 | 85.6 |
 | ota2_cm_pm (deg) | 75.9 | 79.6 | 75.8 | 78.9 | 77.1 | 80.6 |
 
-OTA1's worse phase is phase 1 at every corner (UGF 241, 202 and 309 MHz at tt, ss_hot and ff_cold, against 180, 151 and 231 MHz in phase 2, which sets ota1_ugf). The output common mode at the operating point is 3.5 to 3.7 mV from vcm at tt, -1.2 to -1.5 mV at ss_hot and 5.1 to 5.3 mV at ff_cold for OTA1, and -6.5, -12.3 and -4.1 mV for OTA2. OTA1's tail headroom is 0.51, 0.39 and 0.63 V. ss_cold was not run with the new load.
+OTA1's worse phase is phase 1 at every corner (UGF 241, 202 and 309 MHz at tt, ss_hot and ff_cold, against 180, 151 and 231 MHz in phase 2, which sets ota1_ugf). The output common mode at the operating point is 3.5 to 3.7 mV from vcm at tt, -1.2 to -1.5 mV at ss_hot and 5.1 to 5.3 mV at ff_cold for OTA1, and -6.5, -12.3 and -4.1 mV for OTA2. OTA1's tail headroom is 0.51, 0.39 and 0.63 V. At ss_cold, run once as well, OTA1 gives 227.1 MHz, 91.7 degrees, shifts of 1.02 % and 0.19 %, a CMFB margin of 81.2 degrees and 0.33 V of tail headroom, and OTA2 87.5 and 79.4 degrees.

@@ -52,7 +52,9 @@ The ff_cold count halved, and the analysis time with it. It is still four times 
 | The non-overlap core with 10 fF on each of a1, a2, b1 and b2 | 18,836 |
 | The non-overlap core alone | 18,700 |
 
-So the cost now sits in the gates that the core's phase nodes drive, not in their load or in the NAND stack. Each gate input on a1, a2, b1 or b2 adds about 9,000 iterations at ff_cold. These nodes come out of small inverters fed by the RC delays, so the likely cause is that a gate on such an edge spends a long time near its switching point, where the cold models need many iterations. This was not checked further. Fewer gates on those four nodes (one buffer on a1 and b1 that feeds both the integrator-phase and the CMFB gating) would be the next step.
+So the cost now sits in the gates that the core's phase nodes drive, not in their load or in the NAND stack. One gate on a1 adds about 9,000 iterations at ff_cold. The count does not simply follow the number of gates on those nodes, though. A buffer of two inverters on a1 and on b1, shared by the integrator-phase and CMFB gating of each phase, raised it from 80,715 to 106,676 (19,130 at tt), and was not kept. The cause was not found.
+
+The clock generator is still the larger part of the macro's cost at ff_cold. The startup deck, cut to 2 us with the trim logic not loaded, needs 84,993 iterations (132 s) at ff_cold and 48,937 (92 s) at tt, and 33,724 (39 s) at ff_cold when pulse sources with 0.1 ns edges stand in for the clock generator. That replacement was a diagnostic run only. The startup bench itself took 5 min 38 s at tt and 9 min 33 s at ff_cold (settle_us 0.78 and 0.73), against 5 and 13 minutes in the CI run of commit a150d3e.
 
 The timing comes from a second transient in the same deck, over 600 ns with a 10 ps step, because the 1 ns run steps over the edges. It is read at the clock edges at 525 and 550 ns, at 50 % crossings for the gaps and 10 and 90 % for the edges. The non-overlap gap is taken from the last of the four lines of one phase turning off (true and complement) to the first of the other phase turning on. The lag is the least delay from p1 to p1d (and p2 to p2d) at the same edge, and the skew the largest offset of a complement from its true output.
 
