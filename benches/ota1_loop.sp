@@ -126,7 +126,7 @@ icmn 0 outn 0
 .control
 set num_threads=1
 save outp outn vcm vdd dvdd xcore.xota.cmfb xcore.xota.tail sump sumn inp inn
-+ vinjp#branch vinjn#branch vsensep#branch vsensen#branch @m.xcore.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ vinjp#branch vinjn#branch vsensep#branch vsensen#branch
 setplot const
 let ugfs = vector(6)
 let pms = vector(6)
@@ -197,7 +197,8 @@ foreach phase 1 2
     alter venhold dc = $&dvdd_level
     op
     let const.cmerrors[run] = (v(outp) + v(outn))/2 - v(vcm)
-    let const.headrooms[run] = v(vdd) - v(xcore.xota.tail) - @m.xcore.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    * the tail's source-drain voltage from nodes alone, which the extracted core keeps
+    let const.headrooms[run] = v(vdd) - v(xcore.xota.tail)
 
     * differential loop gain by voltage and current injection
     alter vinjp ac = 0.5
@@ -250,7 +251,7 @@ else
   let ugf_mhz = vecmin(ugfs)/1e6
   let pm_deg = vecmin(pms)
   let cm_pm_deg = vecmin(cmpms)
-  let tail_headroom_v = vecmin(headrooms)
+  let tail_vsd_v = vecmin(headrooms)
   let ugf_shift = vector(4)
   let pm_shift = vector(4)
   let ugf_shift[0] = abs(ugfs[0]/ugfs[1] - 1)
@@ -269,7 +270,7 @@ else
   echo "ugf_shift_pct = $&ugf_shift_pct"
   echo "pm_shift_pct = $&pm_shift_pct"
   echo "cm_pm_deg = $&cm_pm_deg"
-  echo "tail_headroom_v = $&tail_headroom_v"
+  echo "tail_vsd_v = $&tail_vsd_v"
 end
 .endc
 .end

@@ -121,6 +121,7 @@ let pms = vector(2)
 let cmpms = vector(2)
 let cmerrors = vector(2)
 let cmsettled = vector(2)
+let headrooms = vector(2)
 let run = 0
 
 foreach phase 1 2
@@ -172,6 +173,7 @@ foreach phase 1 2
   alter venhold dc = $&dvdd_level
   op
   let const.cmerrors[run] = (v(outp) + v(outn))/2 - v(vcm)
+  let const.headrooms[run] = v(vdd) - v(xota.tail) - @m.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat]
   echo "latch at the operating point: on, op, dec"
   print v(xlatch.on) v(xlatch.op) v(dec)
 
@@ -225,10 +227,12 @@ else
   let ugf_mhz = vecmin(ugfs)/1e6
   let pm_deg = vecmin(pms)
   let cm_pm_deg = vecmin(cmpms)
-  print ugfs pms cmpms
+  let tail_headroom_v = vecmin(headrooms)
+  print ugfs pms cmpms headrooms
   echo "ugf_mhz = $&ugf_mhz"
   echo "pm_deg = $&pm_deg"
   echo "cm_pm_deg = $&cm_pm_deg"
+  echo "tail_headroom_v = $&tail_headroom_v"
 end
 .endc
 .end

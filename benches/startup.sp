@@ -45,6 +45,7 @@ rcm2 cm2 cm2f 100k
 ccm2 cm2f 0 1p
 
 .control
+set num_threads=1
 save v(xdut.xbias.gb) v(cm1f) v(cm2f) v(xdut.vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 tran 1n 8u
 

@@ -74,6 +74,7 @@ sfbn fbn xdut.xint1.sump fixctl 0 fixture_switch
 bvod vod 0 v = v(xdut.v1p) - v(xdut.v1n)
 
 .control
+set num_threads=1
 save v(vod) v(xdut.v1p) v(xdut.v1n) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(done) v(trim_en)
 tran 1n 12.5u
 
