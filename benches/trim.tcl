@@ -45,11 +45,42 @@ set link [file join $work trim_search.vvp]
 file delete $link
 file link -symbolic $link $image
 
-# Write the macro's levels with the linked image
-set levels {}
-foreach line [split [read_file [file join $root spice abetrim.spice]] \n] {
-    if {[regexp {^\.include\s+(\S+)} $line -> included]} {
+# Return the names of the subcircuits that a netlist defines
+proc subckt_names {text} {
+    set names {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+            lappend names [string tolower $name]
+        }
+    }
+    return $names
+}
+
+# Write the macro's levels with the linked image, leaving out the levels that
+# the netlist holds as drawn cells and those listed in skip
+proc write_levels {path skip} {
+    global root env
+    set cells [subckt_names [read_file $env(SIGNOFF_NETLIST)]]
+    set levels {}
+    foreach line [split [read_file [file join $root spice abetrim.spice]] \n] {
+        if {![regexp {^\.include\s+(\S+)} $line -> included]} {
+            append levels $line \n
+            continue
+        }
         set text [read_file [file join $root $included]]
+        set defined [subckt_names $text]
+        if {[file tail $included] in $skip} {
+            continue
+        }
+        set drawn [llength $defined]
+        foreach name $defined {
+            if {$name ni $cells} {
+                set drawn 0
+            }
+        }
+        if {$drawn} {
+            continue
+        }
         if {[file tail $included] eq "trim_logic.spice"} {
             set count [regsub -all {"\$ROOT/build/logic/trim_search\.vvp"} $text {"./trim_search.vvp"} text]
             if {$count != 1} {
@@ -57,14 +88,16 @@ foreach line [split [read_file [file join $root spice abetrim.spice]] \n] {
             }
         }
         append levels $text \n
-    } else {
-        append levels $line \n
     }
+    write_file $path $levels
 }
-write_file [file join $work levels.spice] $levels
+write_levels [file join $work levels.spice] {}
+
+# The search deck brings its own stand-in for integrator 2
+write_levels [file join $work search_levels.spice] {integrator2.spice}
 
 # Run one deck in the work folder, echo its log, and return the log
-proc simulate {name body header params} {
+proc simulate {name body header params {levels levels.spice}} {
     global env work
     set lines {}
     foreach line [split $body \n] {
@@ -74,7 +107,7 @@ proc simulate {name body header params} {
         }
     }
     set deck [join [list [lindex $lines 0] $header ".include \"$env(SIGNOFF_NETLIST)\"" \
-        ".include \"levels.spice\"" {*}$params {*}[lrange $lines 1 end]] \n]
+        ".include \"$levels\"" {*}$params {*}[lrange $lines 1 end]] \n]
     write_file [file join $work $name.sp] $deck
 
     puts "== ngspice $name"
@@ -99,23 +132,30 @@ set header [read_file $env(SIGNOFF_HEADER)]
 if {[catch {trimfig::header_at $header $testerTemp $testerVdd} testerHeader]} {
     give_up $testerHeader
 }
-set log [simulate search [read_file [file join $root benches trim_search.sp]] $testerHeader {}]
+set log [simulate search [read_file [file join $root benches trim_search.sp]] $testerHeader {} search_levels.spice]
 if {[catch {
     set code [trimfig::code_value [trimfig::figure $log trim_code]]
     set done [trimfig::figure $log done_read]
-    set residual [trimfig::figure $log search_offset_mv]
 } message]} {
     give_up "search: $message"
 }
-puts "search at $testerTemp C and $testerVdd V found code $code, done $done"
+if {$done < 0.5} {
+    give_up "search: trim_done was low when the tester read the code"
+}
+puts "search at $testerTemp C and $testerVdd V found code $code"
 
-# Hold the code on the static pins at the corner and read OTA1's offset
+# Hold the code on the static pins and read OTA1's offset, on the tester and at the corner
 set params {}
 set bit 0
 foreach value [trimfig::code_bits $code] {
     lappend params ".param code_b[incr bit]=$value"
 }
-set log [simulate hold [read_file [file join $root benches trim_hold.sp]] $header $params]
+set holdDeck [read_file [file join $root benches trim_hold.sp]]
+set log [simulate tester $holdDeck $testerHeader $params]
+if {[catch {set residual [trimfig::figure $log ota_offset_mv]} message]} {
+    give_up "hold on the tester: $message"
+}
+set log [simulate hold $holdDeck $header $params]
 if {[catch {set ota [trimfig::figure $log ota_offset_mv]} message]} {
     give_up "hold: $message"
 }

@@ -1,6 +1,6 @@
-Abetrim trim search on the tester, then the offset of OTA1 at the same temperature
+Abetrim trim search on the tester
 
-.param vsupply={vdd} clkstop=11.525u fixon=11.6u
+.param vsupply={vdd}
 
 * supplies and reference current
 vsup vdd 0 {vsupply}
@@ -8,9 +8,8 @@ vdsup dvdd 0 {vsupply}
 iref vdd iref 10u
 riref vdd iref 10meg
 
-* clock, held high after clkstop
-vclk clkpulse 0 pulse(0 {vsupply} 25n 0.5n 0.5n 24.5n 50n)
-bclk clksrc 0 v = time < clkstop ? v(clkpulse) : vsupply
+* clock
+vclk clksrc 0 pulse(0 {vsupply} 25n 0.5n 0.5n 24.5n 50n)
 rclk clksrc clk 50
 
 * enable and reset after two clocks
@@ -19,10 +18,14 @@ ren ensrc en 200
 vrst rstsrc 0 pwl(0 0 100n 0 100.5n {vsupply})
 rrst rstsrc rst_n 200
 
-* tester: trim_en after 100 clocks, result read at the 113th rising edge, then driven on trim_code
-vtrim trimpulse 0 pwl(0 0 5.1u 0 5.1005u {vsupply} 10.75u {vsupply} 10.7505u 0)
+* Tester: trim_en 30 clocks after en, result read 113 rising edges later.
+* The production procedure waits 100 clocks. The startup bench shows both
+* integrators settled within 1 us at every corner, and trim mode shorts OTA1's
+* outputs at each step, so the shorter wait saves run time without changing the
+* state that the search starts from. The modulator bench runs the full procedure.
+vtrim trimpulse 0 pwl(0 0 1.6u 0 1.6005u {vsupply} 7.25u {vsupply} 7.2505u 0)
 rtrim trimpulse trim_en 200
-vcapture capture 0 pwl(0 0 10.7255u 0 10.726u {vsupply})
+vcapture capture 0 pwl(0 0 7.2255u 0 7.226u {vsupply})
 aresult [r1 r2 r3 r4 r5 r6 r7 capture] [dr1 dr2 dr3 dr4 dr5 dr6 dr7 dcapture] tester_in
 aq1 dr1 dcapture null null dq1 null tester_reg
 aq2 dr2 dcapture null null dq2 null tester_reg
@@ -64,36 +67,41 @@ cr5 r5 0 20f
 cr6 r6 0 20f
 cr7 r7 0 20f
 
-* unity-gain fixture on OTA1 once the clock has stopped, with the level shift vcm - vcmi
-bshiftp fbp 0 v = v(xdut.v1p) - v(xdut.vcm) + v(xdut.vcmi)
-bshiftn fbn 0 v = v(xdut.v1n) - v(xdut.vcm) + v(xdut.vcmi)
-bfixture fixctl 0 v = time > fixon ? 1 : 0
-sfbp fbp xdut.xint1.sumn fixctl 0 fixture_switch
-sfbn fbn xdut.xint1.sump fixctl 0 fixture_switch
-.model fixture_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e12)
-bvod vod 0 v = v(xdut.v1p) - v(xdut.v1n)
+* Integrator 2 as its load on the shared nets: sc2 on OTA1's outputs, the clocks
+* and the DAC lines. OTA2 is left out to save run time. Trim mode holds OTA1's
+* summing nodes at vcmi, so integrator 2's output reaches the search only through
+* Cg into held nodes, and its summing nodes and outputs are held at common mode here.
+.subckt integrator2 v1p v1n outp outn vcm vcmi vbp vbpc vbnc vbn
++ dec decb p1 p1b p1d p1db p2 p2b p2d p2db c1 c1b c2 c2b en vdd vss
+xcaps v1p v1n sump sumn outp outn vcm vcmi dec decb p1 p1b p1d p1db p2 p2b p2d p2db en vdd vss sc2
+vsump sump vcmi 0
+vsumn sumn vcmi 0
+voutp outp vcm 0
+voutn outn vcm 0
+cwsump sump vss 3f
+cwsumn sumn vss 3f
+cwoutp outp vss 10f
+cwoutn outn vss 10f
+.ends integrator2
 
 .control
 set num_threads=1
-save v(vod) v(xdut.v1p) v(xdut.v1n) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(done) v(trim_en)
-tran 1n 12.5u
+save v(xdut.v1p) v(xdut.v1n) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(done) v(trim_en)
+tran 1n 7.25u
 
-* code read by the tester at the 113th rising edge
-meas tran done_v find v(done) at=10.72u
-meas tran rv1 find v(r1) at=10.72u
-meas tran rv2 find v(r2) at=10.72u
-meas tran rv3 find v(r3) at=10.72u
-meas tran rv4 find v(r4) at=10.72u
-meas tran rv5 find v(r5) at=10.72u
-meas tran rv6 find v(r6) at=10.72u
-meas tran rv7 find v(r7) at=10.72u
+* code read by the tester
+meas tran done_v find v(done) at=7.22u
+meas tran rv1 find v(r1) at=7.22u
+meas tran rv2 find v(r2) at=7.22u
+meas tran rv3 find v(r3) at=7.22u
+meas tran rv4 find v(r4) at=7.22u
+meas tran rv5 find v(r5) at=7.22u
+meas tran rv6 find v(r6) at=7.22u
+meas tran rv7 find v(r7) at=7.22u
 let trim_code = 64 * (rv1 gt 0.85) + 32 * (rv2 gt 0.85) + 16 * (rv3 gt 0.85) + 8 * (rv4 gt 0.85) + 4 * (rv5 gt 0.85) + 2 * (rv6 gt 0.85) + (rv7 gt 0.85)
 let done_read = done_v gt 0.85
 
-* input-referred offset in the unity-gain fixture, in normal mode with the stored code
-meas tran vod_use avg v(vod) from=12.3u to=12.5u
-let search_offset_mv = vod_use * 1000
-print trim_code done_read search_offset_mv
+print trim_code done_read
 .endc
 
 .end
