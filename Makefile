@@ -60,6 +60,7 @@ test: build unit-test logic-test signoff pending
 unit-test:
 	tclsh tests/test_dc_error.tcl
 	tclsh tests/test_trim_figures.tcl
+	tclsh tests/test_levels.tcl
 
 # Run every configuration whole; only SIGNOFF PASS is signed off
 signoff: build

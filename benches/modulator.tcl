@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts dc_error.tcl]
+source [file join $root scripts levels.tcl]
 
 # Each deck runs the whole production sequence on its own input, in FS
 set inputs {negative -0.25 positive 0.25}
@@ -14,18 +15,7 @@ proc give_up {message} {
     exit 1
 }
 
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+namespace import levels::read_file levels::write_file
 
 # Return the last value printed as "name = number" in a log
 proc figure {log name} {
@@ -56,26 +46,11 @@ if {![file exists $image]} {
     give_up "$image is missing; run make build"
 }
 
-# Write the macro's levels with the logic image under a short relative name
-# ngspice hands sim_args to vvp lowercased, so each deck links the image in
-# its own folder.
-set levels {}
-foreach line [split [read_file [file join $root spice abetrim.spice]] \n] {
-    if {[regexp {^\.include\s+(\S+)} $line -> included]} {
-        set text [read_file [file join $root $included]]
-        if {[file tail $included] eq "trim_logic.spice"} {
-            set count [regsub -all {"\$ROOT/build/logic/trim_search\.vvp"} $text {"./trim_search.vvp"} text]
-            if {$count != 1} {
-                give_up "$included names the logic image $count times, not once"
-            }
-        }
-        append levels $text \n
-    } else {
-        append levels $line \n
-    }
-}
+# Write the macro's levels once for both decks
 set levelsPath [file join $work levels.spice]
-write_file $levelsPath $levels
+if {[catch {levels::write $root $env(SIGNOFF_NETLIST) $levelsPath {}} message]} {
+    give_up $message
+}
 
 # Write one deck for each input
 set header [read_file $env(SIGNOFF_HEADER)]

@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts trim_figures.tcl]
+source [file join $root scripts levels.tcl]
 
 # The tester trims at room temperature and the nominal supply
 set testerTemp 27
@@ -13,18 +14,7 @@ proc give_up {message} {
     exit 1
 }
 
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+namespace import levels::read_file levels::write_file
 
 foreach name {DIR HEADER NETLIST} {
     if {![info exists env(SIGNOFF_$name)] || $env(SIGNOFF_$name) eq ""} {
@@ -45,56 +35,12 @@ set link [file join $work trim_search.vvp]
 file delete $link
 file link -symbolic $link $image
 
-# Return the names of the subcircuits that a netlist defines
-proc subckt_names {text} {
-    set names {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
-            lappend names [string tolower $name]
-        }
+# Write the macro's levels; the search deck brings its own stand-in for integrator 2
+foreach {name skip} {levels.spice {} search_levels.spice {integrator2.spice}} {
+    if {[catch {levels::write $root $env(SIGNOFF_NETLIST) [file join $work $name] $skip} message]} {
+        give_up $message
     }
-    return $names
 }
-
-# Write the macro's levels with the linked image, leaving out the levels that
-# the netlist holds as drawn cells and those listed in skip
-proc write_levels {path skip} {
-    global root env
-    set cells [subckt_names [read_file $env(SIGNOFF_NETLIST)]]
-    set levels {}
-    foreach line [split [read_file [file join $root spice abetrim.spice]] \n] {
-        if {![regexp {^\.include\s+(\S+)} $line -> included]} {
-            append levels $line \n
-            continue
-        }
-        set text [read_file [file join $root $included]]
-        set defined [subckt_names $text]
-        if {[file tail $included] in $skip} {
-            continue
-        }
-        set drawn [llength $defined]
-        foreach name $defined {
-            if {$name ni $cells} {
-                set drawn 0
-            }
-        }
-        if {$drawn} {
-            continue
-        }
-        if {[file tail $included] eq "trim_logic.spice"} {
-            set count [regsub -all {"\$ROOT/build/logic/trim_search\.vvp"} $text {"./trim_search.vvp"} text]
-            if {$count != 1} {
-                give_up "$included names the logic image $count times, not once"
-            }
-        }
-        append levels $text \n
-    }
-    write_file $path $levels
-}
-write_levels [file join $work levels.spice] {}
-
-# The search deck brings its own stand-in for integrator 2
-write_levels [file join $work search_levels.spice] {integrator2.spice}
 
 # Run one deck in the work folder, echo its log, and return the log
 proc simulate {name body header params {levels levels.spice}} {

@@ -1,0 +1,4 @@
+* Drawn core
+.subckt core a b
+xleaf a b leaf
+.ends core
