@@ -72,9 +72,9 @@ Each transient starts with `en` low and runs the production sequence of the macr
 | `modulator` | Two decks that run at the same time, one at -0.25 FS and one at +0.25 FS. Each runs start-up, the production trim and then its input with 32 clocks to settle and a 256-clock triangular average of the bitstream. The error is the worse of the two and the supply current their mean | function_typical, dc_tracking, supply_current |
 | `ota1_loop`, `ota2_loop` | The OTA with the `sc1` and `sc2` leaves on its summing nodes and outputs (OTA2 also with the `latch` leaf), with the integrator phases parked through 500 ohm in one phase configuration at a time. A clocked transient settles the CMFB and summing nodes, then .ac breaks the loop (OTA1 at codes 0, 64 and 127) | ota1 and ota2 rows |
 | `trim_range` | Trim core and bias in a unity-gain fixture at codes 0 and 127 | trim_range, untrimmed_sigma |
-| `trim` | Two decks of one mismatch sample: the production search at 27 C and 1.8 V, then the code held on the static pins at the corner, with OTA1's offset read in a unity-gain fixture and the latch threshold from an up and down ramp on its inputs. The figure adds 0.026 (Cg/Cs1) of the latch threshold, which reaches the input through the resonator | trimmed_offset |
+| `trim` | Five decks of one mismatch sample. The search deck runs the production search at 27 C and 1.8 V, with trim_en 30 clocks after `en`, and holds integrator 2 as its load only (the `sc2` leaf, OTA2 left out). Decks of the trim core and bias then hold the found code on the static pins and read OTA1's offset in a unity-gain fixture, at 27 C and 1.8 V (the residual) and at the corner. The `latch_threshold` deck reads the latch alone at the corner, and a small AC deck measures Cg/Cs1 from the capacitors of `sc1` in the simulated netlist. The figure is OTA1's offset times 1 + Cg/Cs1, less Cg/Cs1 times the latch threshold | trimmed_offset |
 | `startup` | `en` rises with every CMFB capacitor uncharged | startup |
-| `latch_threshold` | The latch alone through real source impedances, with an up and down ramp of its input on each path and a 1 mV decision either side of the threshold. It is not yet listed in the configuration | none (prints latch_threshold_mv, latch_hysteresis_mv, trim_threshold_mv, latch_idd_ua, strobe_delay_ns) |
+| `latch_threshold` | The latch alone through real source impedances, with an up and down ramp of its input on each path and a 1 mV decision either side of the threshold. The `trim` bench runs it at each corner and sample | none of its own (prints latch_threshold_mv, latch_hysteresis_mv, trim_threshold_mv, latch_idd_ua, strobe_delay_ns) |
 | `logic` | Icarus bench of the trim search with forced wrong decisions, and a reset test | logic_bench, logic_reset |
 | `flow` | Stock OpenROAD flow on sky130hd at slow and fast corners with 5 % derate | logic_routed, logic_setup_slack, logic_hold_slack |
 
