@@ -6,7 +6,7 @@ CELLS := ota1 ota2 trim_ladder trim_mirror sc1 sc2 latch clockgen bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists logic layout layout-plot modulator clock-timing test unit-test signoff pending schematics flow clean trim-record crossings
+.PHONY: all build netlists logic layout layout-plot modulator clock-timing resistor-tc test unit-test signoff pending schematics flow clean trim-record crossings
 
 all: build modulator
 
@@ -50,6 +50,10 @@ doc/trimcore_layout.png: build/layout/trimcore.gds scripts/plot_layout.py
 # Run the whole modulator at the typical corner
 modulator: build
 	signoff sim signoff/abetrim.toml modulator --corner tt
+
+# Measure the temperature coefficients of the bias core's resistor (not in CI)
+resistor-tc: build
+	signoff sim tests/cases/resistors.toml resistor_tc --corner tt,ss_cold,ff_cold --samples 0 -j 1 --out build/signoff/resistor-tc
 
 # Measure the clock lines' loads, then the clock generator's timing and run time
 clock-timing: build
