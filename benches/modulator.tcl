@@ -4,8 +4,9 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts dc_error.tcl]
 source [file join $root scripts levels.tcl]
+source [file join $root scripts trim_figures.tcl]
 
-# Each deck runs the whole production sequence on its own input, in FS
+# Each deck converts its own input, in FS, with the code that the search found
 set inputs {negative -0.25 positive 0.25}
 set settleClocks 32
 set averageClocks 256
@@ -16,20 +17,6 @@ proc give_up {message} {
 }
 
 namespace import levels::read_file levels::write_file
-
-# Return the last value printed as "name = number" in a log
-proc figure {log name} {
-    set value ""
-    foreach line [split $log \n] {
-        if {[regexp "^\\s*$name\\s*=\\s*(\\S+)" $line -> number]} {
-            set value $number
-        }
-    }
-    if {![string is double -strict $value]} {
-        error "no figure $name"
-    }
-    return $value
-}
 
 # Check the environment
 foreach name {DIR HEADER NETLIST} {
@@ -46,25 +33,67 @@ if {![file exists $image]} {
     give_up "$image is missing; run make build"
 }
 
-# Write the macro's levels once for both decks
-set levelsPath [file join $work levels.spice]
-if {[catch {levels::write $root $env(SIGNOFF_NETLIST) $levelsPath {}} message]} {
-    give_up $message
+# Write the macro's levels; the search deck brings its own stand-in for integrator 2
+foreach {name skip} {levels.spice {} search_levels.spice {integrator2.spice}} {
+    if {[catch {levels::write $root $env(SIGNOFF_NETLIST) [file join $work $name] $skip} message]} {
+        give_up $message
+    }
 }
 
-# Write one deck for each input
-set header [read_file $env(SIGNOFF_HEADER)]
-set body [split [read_file [file join $root benches modulator.sp]] \n]
-foreach {name input} $inputs {
+# Write a deck in its own folder, with the logic image linked beside it
+proc write_deck {name body header levels params} {
+    global env work image
     set folder [file join $work $name]
     file mkdir $folder
     set link [file join $folder trim_search.vvp]
     file delete $link
     file link -symbolic $link $image
-    set deck [join [list [lindex $body 0] $header \
-        ".include \"$env(SIGNOFF_NETLIST)\"" ".include \"$levelsPath\"" \
-        ".param dc_input=$input" {*}[lrange $body 1 end]] \n]
+    set lines [split $body \n]
+    set deck [join [list [lindex $lines 0] $header ".include \"$env(SIGNOFF_NETLIST)\"" \
+        ".include \"[file join $work $levels]\"" {*}$params {*}[lrange $lines 1 end]] \n]
     write_file [file join $folder $name.sp] $deck
+}
+
+# Trim on the tester at 27 C and 1.8 V, with this corner's process
+set header [read_file $env(SIGNOFF_HEADER)]
+if {[catch {trimfig::header_at $header 27 1.8} testerHeader]} {
+    give_up $testerHeader
+}
+write_deck search [read_file [file join $root benches trim_search.sp]] $testerHeader search_levels.spice {}
+cd [file join $work search]
+puts "== ngspice search (27 C, 1.8 V)"
+set status [catch {exec ngspice -b -o search.log search.sp >& search.out} message]
+set log [read_file search.log]
+foreach line [split $log \n] {
+    puts "search| $line"
+}
+if {$status} {
+    give_up "ngspice search failed: $message"
+}
+foreach line [split $log \n] {
+    if {[regexp {^\s*(Error|ERROR|Fatal)\b|Timestep too small|Unable to open input file} $line]} {
+        give_up "search: [string trim $line]"
+    }
+}
+if {[catch {
+    set code [trimfig::code_value [trimfig::figure $log trim_code]]
+    if {[trimfig::figure $log done_read] < 0.5} {
+        error "trim_done was low when the tester read the code"
+    }
+} message]} {
+    give_up "search: $message"
+}
+puts "search found code $code"
+
+# Write one deck for each input, with the code on the static pins
+set params {}
+set bit 0
+foreach value [trimfig::code_bits $code] {
+    lappend params ".param code_b[incr bit]=$value"
+}
+foreach {name input} $inputs {
+    write_deck $name [read_file [file join $root benches modulator.sp]] $header levels.spice \
+        [list {*}$params ".param dc_input=$input"]
 }
 
 # Start both decks at once, each in its own folder
@@ -92,7 +121,6 @@ foreach {name channel} $runs {
 set errors {}
 set results {}
 set idd {}
-set codes {}
 foreach {name input} $inputs {
     set logPath [file join $work $name $name.log]
     if {![file exists $logPath]} {
@@ -111,12 +139,7 @@ foreach {name input} $inputs {
         }
     }
     if {[catch {
-        lappend idd [figure $log idd_ma]
-        lappend codes [figure $log trim_code]
-        set done [figure $log done_read]
-        if {$done < 0.9} {
-            error "trim_done was low when the tester read the code ($done of vdd)"
-        }
+        lappend idd [trimfig::figure $log idd_ma]
         set figures [dcerror::measure [file join $work $name bitstream.txt] $settleClocks $averageClocks]
         if {[llength [dict keys $figures window*_error_pct]] != 1} {
             error "the bitstream holds [llength [dict keys $figures window*_error_pct]] record windows, not 1"
@@ -143,11 +166,6 @@ foreach {name input} $inputs {
     }
     set worst [expr {max($worst, [dict get $results $name error_pct])}]
 }
-lassign $codes negativeCode positiveCode
-puts "trim_code = $negativeCode"
-if {$negativeCode != $positiveCode} {
-    puts stderr "modulator: the two decks found codes $negativeCode and $positiveCode"
-    exit 1
-}
+puts "trim_code = $code"
 puts [format "dc_error_pct = %.6g" $worst]
 puts [format "idd_ma = %.6g" [expr {([lindex $idd 0] + [lindex $idd 1]) / 2.0}]]

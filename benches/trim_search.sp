@@ -22,7 +22,7 @@ rrst rstsrc rst_n 200
 * The production procedure waits 100 clocks. The startup bench shows both
 * integrators settled within 1 us at every corner, and trim mode shorts OTA1's
 * outputs at each step, so the shorter wait saves run time without changing the
-* state that the search starts from. The modulator bench runs the full procedure.
+* state that the search starts from.
 vtrim trimpulse 0 pwl(0 0 1.6u 0 1.6005u {vsupply} 7.25u {vsupply} 7.2505u 0)
 rtrim trimpulse trim_en 200
 vcapture capture 0 pwl(0 0 7.2255u 0 7.226u {vsupply})

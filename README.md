@@ -15,6 +15,10 @@ clk -> clockgen (p1, p1d, p2, p2d, CMFB phases, strobe)      iref -> bias (vbp, 
 clk, decision, trim_en, trim_code -> trim_search -> code, section 8, short, trim_result, trim_done
 ```
 
+The trim core is drawn in Magic (`make layout`, 129.2 by 191.3 um). From the bottom, the rows are the ladder, the mirrors with the folding sinks, the input pair, the NMOS cascodes and CMFB switches, the PMOS switches, the top sources and the MIM capacitors. `make layout-plot` draws the picture below from the GDS.
+
+![Trim core layout](doc/trimcore_layout.png)
+
 ## Results
 
 The figures below come from the schematics, simulated with junction areas and estimated wire loads. They were printed by `signoff run signoff/abetrim.toml` in the CI run of commit a150d3e on a clean clone, which ended SIGNOFF OPEN. Every row that is not met is listed in `signoff/pending` with its reason. The trim core is now drawn and signed off on its own in `signoff/trimcore.toml`, and its extracted figures are in the design note Trim core layout, section Results.

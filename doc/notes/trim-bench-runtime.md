@@ -25,9 +25,13 @@ The option bypass=1 saved another 18 % of the time. It also moved the operating 
 
 - The search deck now holds integrator 2 as its load only: the `sc2` leaf on OTA1's outputs, the clocks and the DAC lines, with OTA2's summing nodes and outputs held at common mode. Trim mode holds OTA1's summing nodes at vcmi, so integrator 2 reaches the search only through Cg into held nodes.
 - The residual at 27 C and 1.8 V is read in the deck of the trim core and bias (`trim_hold`) with the found code, at the tester's conditions, as the offset at the corner already was. In the run before the change, the search deck's own fixture and the trim core deck agreed within 3.4 uV on all 8 samples at tt. The search deck now stops once the tester has read the code.
-- trim_en rises 30 clocks after `en` instead of 100. The startup bench shows both integrators settled within 1 us at every corner, and trim mode shorts OTA1's outputs at every step. The `modulator` bench still runs the full production procedure.
+- trim_en rises 30 clocks after `en` instead of the production procedure's 100. The startup bench shows both integrators settled within 1 us at every corner, and trim mode shorts OTA1's outputs at every step, so the search starts from the same state. No bench simulates the full 100 clocks.
 - Every simulation of the macro configuration uses the KLU solver (`[spice] options`).
 
 ## Result
 
 `signoff sim signoff/abetrim.toml trim --corner tt -j 4` on commit 52586df took 19 min 53 s in two waves of four, 76.5 CPU minutes, so 9.6 minutes a run (search 8.8 minutes, each trim core deck 14 s, the latch deck 54 s). All 8 samples found the same code as before the change (51, 45, 74, 69, 70, 77, 73 and 83), and their offsets agree to the 0.1 uV that the log prints.
+
+## The modulator bench
+
+The `modulator` bench had the same cost. Each of its two decks ran the production procedure with the whole macro, 100 clocks of power-up, the search and then its DC input, 25.2 us in all. At tt, with the extracted core and the loaded machine, it did not finish within its 30 minutes (commit 52586df). The bench now runs the search deck of the `trim` bench once, at 27 C and 1.8 V as on the tester, and then starts its two DC decks at once. Each of them powers up with the found code on the static pins and trim_en low, as the macro does in use, and records 20 clocks after `en` (32 settling clocks and 256 averaged clocks). A DC deck is 15.6 us of simulated time.
