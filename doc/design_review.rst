@@ -61,12 +61,12 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - A code found on the tester at 27 C is used over -40 to 85 C, but the correction I_lad/gm1 moves with gm1; a 10 % move shifts a 9 mV correction by 0.9 mV, while a bench that searches afresh at every corner never sees it.
      - medium
      - The ``trim`` bench searches at 27 C and 1.8 V in the corner's process and mismatch sample, then holds the code on the static pins and reads the offset at the corner's temperature and supply. The co-simulated logic can't be started again after ngspice's ``reset``, so these are two decks of one command bench, and both draw the same mismatch sample (checked at tt, where the two reads agree within 1 uV).
-     - ``trim``, row trimmed_offset at every corner. The row misses at ss_cold and ff_cold because the ladder current does not track gm1 yet (see ``signoff/pending``).
+     - ``trim``, row trimmed_offset at every corner, with the ladder on a constant-gm reference (rows 13 to 23); the terms of each corner are in the trim budget (``doc/trim_budget.md``).
    * - 11
      - The loop centres OTA2's output on the latch threshold, so a 20 mV latch offset reaches integrator 1 through Cg as g/a1 = 0.0256 of it (0.51 mV at the input), which neither the trim nor its offset read sees.
      - medium
-     - The second deck of ``trim`` forces the latch inputs through a ramp of 1 mV a clock, up and down, and takes the threshold from the decisions. The figure adds Cg/Cs1 = 0.026 times that threshold to the OTA offset, with the sign of the loop, for the same mismatch sample.
-     - ``trim``, row trimmed_offset, which has not been run again since the latch was given a preamplifier; ``latch_threshold`` on the latch alone, 8 mismatch samples at every corner, from a scratch configuration (see the design note Latch threshold and the preamplifier).
+     - A preamplifier ahead of the StrongARM core sets the threshold. The ``latch_threshold`` deck of ``trim`` drives the latch alone through an up and down ramp of its input and takes the threshold from the decisions. The figure subtracts Cg/Cs1 times that threshold, with Cg/Cs1 measured from the capacitors of ``sc1`` in the simulated netlist at each corner.
+     - ``trim``, row trimmed_offset, which prints ``latch_threshold_mv``, ``resonator_ratio`` and ``latch_share_mv`` for every sample at every corner.
    * - 12
      - A read exactly 112 clocks after trim_en coincides with the capture of the last bit, so a tester strobing on that edge can store bit 7 at its trial value.
      - high
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - A resistor-based gm reference brings the resistor's spread (res_high_po +-12.5 % at res high and low) into the reach A, which then spans about 1.35 times from ff_cold to ss_hot; holding 18 mV at ff_cold, a 3.5-sigma die at ss_hot reaches 1.06 mV.
      - high
      - The reach is scaled to 24 mV at tt so that the least-range corner keeps 19.3 mV, and the trim budget is written per corner with its measured terms (``doc/trim_budget.md``). The resistor's temperature coefficient is not nulled, because res_xhigh_po has none in ngspice (row 17).
-     - ``trim`` at every corner (8 samples); ``make trim-record`` (30 samples at tt, ss_cold, ss_hot and ff_cold); ``trim_range`` prints ``reach_tracking_pct``.
+     - ``trim`` at every corner (8 samples); ``trim_range`` of ``signoff/trimcore.toml`` prints ``reach_tracking_pct`` on the extracted core; ``make trim-record`` (30 samples at four corners) is written but has not been run (``signoff/pending``).
    * - 14
      - A latch with a threshold of a few millivolts has many times the input area, loads OTA2 in phase 2 and slows the decision, leaving no time for the set-reset latch and the DAC switches.
      - high
@@ -90,18 +90,18 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - 16
      - Splitting the modulator alone does not bring CI to 30 minutes: the 32 whole-macro searches and the cold clock generator take most of the core-minutes.
      - medium
-     - The clock generator's drivers are sized to their loads, the held code is read in decks of the trim core and of the latch alone, and the two DC inputs of ``modulator`` run as two decks side by side.
+     - The clock generator's drivers are sized to their loads. The search deck holds integrator 2 as its load only and waits 30 clocks before trim_en, the held code is read in decks of the trim core and of the latch alone, ``modulator`` searches once and runs its two DC inputs from power-up as two decks side by side, and every simulation uses KLU (design note Run time of the trim bench).
      - CI wall time and the bench-time table in the README.
    * - 17
      - res_xhigh_po shows no temperature coefficient in ngspice, because its body is an expression resistor whose tc1 and tc2 ngspice ignores, so a mix of res_high_po and res_xhigh_po would look flat in simulation and drift on silicon.
      - medium
      - The core's resistor is res_high_po alone, and its coefficient (-2.6 % at -40 C, +3.1 % at 85 C at tt) is carried in the budget.
-     - An operating point of both resistors at three temperatures (recorded in ``doc/trim_budget.md``).
+     - ``make resistor-tc`` (``tests/cases/resistor_tc.sp``), recorded in ``doc/trim_budget.md``.
    * - 18
      - The plan's drift term counts only the resistor's coefficient; with gm1's own drift against 1/R and the supply, a stand-in of the core moved A by -9.7 % at ff_cold and +7.5 % at ss_hot, and a 3.5-sigma die came to about 1.55 mV.
      - high
      - The drift was measured in the trim core with the real ladder and mirrors instead of the stand-in.
-     - ``trim_range`` prints ``reach_tracking_pct`` at every corner; ``trim`` holds the searched code at the corner.
+     - ``trim_range`` of ``signoff/trimcore.toml`` prints ``reach_tracking_pct`` at every corner; ``trim`` holds the searched code at the corner.
    * - 19
      - The range row at ff_cold with the supply and gm1's drift included comes to 18.2 mV in the stand-in, 1 % above the limit before extraction.
      - medium
@@ -120,7 +120,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - 22
      - A 4 mV latch threshold for each of 8 samples is about 1.8 sigma, so a 3.5-sigma latch reaches about 7.8 mV and 0.2 mV at the input.
      - low
-     - The budget carries 0.2 mV for the latch.
+     - The preamplifier brings the threshold's spread to about 1 mV (one sigma), so a 3.5-sigma latch reaches about 3.5 mV and 0.1 mV at the input, which the budget carries.
      - ``doc/trim_budget.md``; ``latch_threshold_mv`` of ``trim``.
    * - 23
      - The ladder's path from iref stays on while ``en`` is low, so the mirrors keep sinking current from the folding nodes.
