@@ -1,7 +1,7 @@
 Abetrim latch threshold, hysteresis and strobe delay
 
 * ramp of span_mv either side of zero, step_mv a clock; the trim path uses trim_step_mv
-.param period=50n tfirst=25n settle=2
+.param period=50n tfirst=25n settle=2 ten=15n
 .param span_mv=32 step_mv=0.5 trim_step_mv=2
 .param nramp={2*span_mv/step_mv} ntrim={2*span_mv/trim_step_mv}
 .param tup={tfirst + settle*period}
@@ -11,10 +11,14 @@ Abetrim latch threshold, hysteresis and strobe delay
 .param tend={ttrimdown + (ntrim + 0.5)*period}
 .param low_mv={step_mv/2 - span_mv} high_mv={span_mv - step_mv/2}
 .param trim_low_mv={trim_step_mv/2 - span_mv} trim_high_mv={span_mv - trim_step_mv/2}
-.csparam period={period} tfirst={tfirst} settle={settle} span={span_mv} step={step_mv} trim_step={trim_step_mv}
+.csparam period={period} tfirst={tfirst} ten={ten} settle={settle} span={span_mv} step={step_mv} trim_step={trim_step_mv}
 
 * supply
 vsup vdd 0 {vdd}
+
+* en low until shortly before the first strobe, so that the run starts from a defined state
+venable ensrc 0 pwl(0 0 {ten} 0 {ten + 0.5n} {dvdd})
+renable ensrc en 2.5k
 
 * strobe through the output resistance of the clock generator's strobe inverter
 vstrobe strobesrc 0 pulse(0 {dvdd} {tfirst} 0.5n 0.5n 23n {period})
@@ -52,7 +56,7 @@ cinn2 inn2 0 0.5p
 cinp1 inp1 0 0.5p
 cinn1 inn1 0 0.5p
 
-xdut inp2 inn2 inp1 inn1 sel strobe dec decb vdd 0 latch
+xdut inp2 inn2 inp1 inn1 sel strobe dec decb en vdd 0 latch
 
 * dec: DAC gates of sc1 (2/2 um) and sc2 (1/1 um), the logic input, 20 fF of wire and the bs pin's 50 fF
 * decb: DAC gates of sc1 and sc2 and 20 fF of wire
@@ -92,11 +96,14 @@ let from = to
 let to = to + ntrim * period
 meas tran trim_high_down integ v(dechigh) from=$&from to=$&to
 
-* supply current while the strobe runs
+* supply current while the strobe runs, and with en low before the first strobe
 let from = tup
 let to = tdown
 meas tran supply avg i(vsup) from=$&from to=$&to
 let latch_idd_ua = -supply * 1e6
+let to = ten - 2n
+meas tran supply_off avg i(vsup) from=2n to=$&to
+let latch_off_ua = -supply_off * 1e6
 
 let zeros_up = floor(low_up / 5n + 0.5)
 let ones_down = floor(high_down / 5n + 0.5)
@@ -129,7 +136,7 @@ end
 if outside
   echo Error: the latch threshold lies outside the ramp
 else
-  print latch_threshold_mv latch_hysteresis_mv trim_threshold_mv latch_idd_ua
+  print latch_threshold_mv latch_hysteresis_mv trim_threshold_mv latch_idd_ua latch_off_ua
 
   * Decide 1 mV either side of the threshold: down at strobes 2 and 4, up at 3 and 5
   alter vmode dc = 1

@@ -77,7 +77,7 @@ vout1p v1p vcm 0
 vout1n v1n vcm 0
 
 * latch on OTA2's outputs, as in the macro; it drives the DAC switches
-xlatch outp outn v1p v1n mode strobe dec decb vdd 0 latch
+xlatch outp outn v1p v1n mode strobe dec decb en vdd 0 latch
 
 * Hold the latch on one decision, because its inputs are equal at the operating
 * point and .op would find its balanced state or either decision. Each pull-down

@@ -18,7 +18,7 @@ xint2 v1p v1n v2p v2n vcm vcmi vbp vbpc vbnc vbn
 xclock clk en mode p1 p1b p1d p1db p2 p2b p2d p2db c1 c1b c2 c2b strobe dvdd vss clockgen
 
 * OTA2 in normal mode, OTA1 in trim mode
-xlatch v2p v2n v1p v1n mode strobe bs decb vdd vss latch
+xlatch v2p v2n v1p v1n mode strobe bs decb en vdd vss latch
 
 xlogic clk rst_n trim_en bs tc1 tc2 tc3 tc4 tc5 tc6 tc7 b1 b2 b3 b4 b5 b6 b7 s8 mode short
 + r1 r2 r3 r4 r5 r6 r7 done dvdd vss trim_logic

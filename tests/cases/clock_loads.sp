@@ -19,7 +19,7 @@ xsc2 s1out s1out s1sum s1sum s1out s1out vcm vcmi dec decb
 + p1 p1b p1d p1db p2 p2b p2d p2db en vdd 0 sc2
 
 * latch with OTA2 selected
-xlatch vcm vcm vcm vcm off strobe ldec ldecb vdd 0 latch
+xlatch vcm vcm vcm vcm off strobe ldec ldecb en vdd 0 latch
 
 * CMFB switches of both OTAs, bias off
 vbp vbp 0 {vdd}

@@ -8,6 +8,7 @@ foreach name {inp2 inn2 inp1 inn1 sel strobe} {
 }
 pin out dec
 pin out decb
+pin in en
 pin inout vdd
 pin inout vss
 
@@ -25,7 +26,7 @@ mos nfet_01v8 mpa 24 1 4 pn mp ptail $g "24 um2, pair sigma near 1 mV"
 mos nfet_01v8 mpb 24 1 4 pp mn ptail $g
 poly rla 0.35 60 $d pn $g "60 kohm, gain 10.5 to 14"
 poly rlb 0.35 60 $d pp $g
-poly rtail 0.35 10 ptail $g $g "14 uA at ss_cold, 22 uA at tt"
+poly rtail 0.35 9.9 ptail tailsw $g "14 uA at ss_cold, 22 uA at tt"
 
 group "StrongARM core"
 mos nfet_01v8 mtail 6 0.15 2 tail strobe $g $g "tail switch, minimum length"
@@ -44,10 +45,18 @@ group "Set-reset latch and output buffers"
 inverter ion on onb 0.5 1 $d $g "equal loads on both core outputs"
 inverter iop op opb 0.5 1 $d $g
 nor2 iq opb qb q 1 2 $d $g "holds the decision through reset"
-nor2 iqb onb q qb 1 2 $d $g
+nor3 iqb onb q enb qb 1 2 $d $g "held low while en is low"
 inverter idec1 q decn 1 2 $d $g
 inverter idec2 decn dec 3 6 $d $g "drives about 80 fF"
 inverter idecb1 qb decbn 1 2 $d $g
 inverter idecb2 decbn decb 3 6 $d $g
+
+# Switch the preamplifier tail off and hold dec high while en is low. The
+# switch drops 1.5 mV of the 0.17 V tail at ss_cold, so rtail is 1 % short to
+# keep the current. Both devices are placed last, so that the preamplifier and
+# the core keep their mismatch draws.
+group "Power-down"
+mos nfet_01v8 mtailen 8 0.15 2 tailsw en $g $g "110 ohm at ss_cold, 1 % of rtail"
+inverter ien en enb 0.5 1 $d $g "enb holds qb low"
 
 write_schematic [lindex $argv 0]
