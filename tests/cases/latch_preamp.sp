@@ -31,7 +31,7 @@ cdecb decb 0 27f
 
 .control
 set num_threads=1
-save srcp2 inp2 inn2 dec decb en xdut.pp xdut.pn xdut.ptail xdut.tailsw i(vsup)
+save srcp2 inp2 inn2 dec decb en xdut.pp xdut.pn xdut.ptail xdut.tailsw xdut.tail i(vsup)
 
 * operating point with en high
 echo "latch_preamp: en high"
@@ -59,7 +59,9 @@ let off_pp_v = v(xdut.pp)
 let off_pn_v = v(xdut.pn)
 let off_dec_v = v(dec)
 let off_decb_v = v(decb)
-print off_ua off_pp_v off_pn_v off_dec_v off_decb_v
+let off_tail_v = v(xdut.ptail)
+let off_core_tail_v = v(xdut.tail)
+print off_ua off_pp_v off_pn_v off_dec_v off_decb_v off_tail_v off_core_tail_v
 .endc
 
 .end
