@@ -74,7 +74,7 @@ Each transient starts with `en` low and runs the production sequence of the macr
 | `trim_range` | Trim core and bias in a unity-gain fixture at codes 0 and 127 | trim_range, untrimmed_sigma |
 | `trim` | Two decks of one mismatch sample: the production search at 27 C and 1.8 V, then the code held on the static pins at the corner, with OTA1's offset read in a unity-gain fixture and the latch threshold from an up and down ramp on its inputs. The figure adds 0.026 (Cg/Cs1) of the latch threshold, which reaches the input through the resonator | trimmed_offset |
 | `startup` | `en` rises with every CMFB capacitor uncharged | startup |
-| `latch_threshold` | The latch alone through real source impedances, with an up and down ramp of its input on each path and a 1 mV decision either side of the threshold. It is not yet listed in the configuration | none (prints latch_threshold_mv, latch_hysteresis_mv, trim_threshold_mv, latch_idd_ua, strobe_delay_ns) |
+| `latch_threshold` | The latch alone through real source impedances, with an up and down ramp of its input on each path and a 1 mV decision either side of the threshold. It is not yet listed in the configuration | none (prints latch_threshold_mv, latch_hysteresis_mv, trim_threshold_mv, latch_idd_ua, latch_off_ua, strobe_delay_ns) |
 | `logic` | Icarus bench of the trim search with forced wrong decisions, and a reset test | logic_bench, logic_reset |
 | `flow` | Stock OpenROAD flow on sky130hd at slow and fast corners with 5 % derate | logic_routed, logic_setup_slack, logic_hold_slack |
 
@@ -101,7 +101,7 @@ Each transient starts with `en` low and runs the production sequence of the macr
 | `vinp`, `vinn` | input | Differential input, common mode VDD/2, full scale +-VDD differential |
 | `clk` | input | 20 MHz clock |
 | `iref` | input | 10 uA reference current, sunk by the macro |
-| `en` | input | High to run; low powers the bias down and resets every CMFB and integrator node |
+| `en` | input | High to run; low powers the bias and the latch preamplifier down, resets every CMFB and integrator node and holds `bs` high |
 | `rst_n` | input | Logic reset, active low |
 | `trim_en` | input | High selects trim mode |
 | `trim_code[6:0]` (`tc1` to `tc7`) | input | Static trim code, used while `trim_en` is low |
