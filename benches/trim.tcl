@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts trim_figures.tcl]
+source [file join $root scripts levels.tcl]
 
 # The tester trims at room temperature and the nominal supply
 set testerTemp 27
@@ -13,18 +14,7 @@ proc give_up {message} {
     exit 1
 }
 
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+namespace import levels::read_file levels::write_file
 
 foreach name {DIR HEADER NETLIST} {
     if {![info exists env(SIGNOFF_$name)] || $env(SIGNOFF_$name) eq ""} {
@@ -45,26 +35,15 @@ set link [file join $work trim_search.vvp]
 file delete $link
 file link -symbolic $link $image
 
-# Write the macro's levels with the linked image
-set levels {}
-foreach line [split [read_file [file join $root spice abetrim.spice]] \n] {
-    if {[regexp {^\.include\s+(\S+)} $line -> included]} {
-        set text [read_file [file join $root $included]]
-        if {[file tail $included] eq "trim_logic.spice"} {
-            set count [regsub -all {"\$ROOT/build/logic/trim_search\.vvp"} $text {"./trim_search.vvp"} text]
-            if {$count != 1} {
-                give_up "$included names the logic image $count times, not once"
-            }
-        }
-        append levels $text \n
-    } else {
-        append levels $line \n
+# Write the macro's levels; the search deck brings its own stand-in for integrator 2
+foreach {name skip} {levels.spice {} search_levels.spice {integrator2.spice}} {
+    if {[catch {levels::write $root $env(SIGNOFF_NETLIST) [file join $work $name] $skip} message]} {
+        give_up $message
     }
 }
-write_file [file join $work levels.spice] $levels
 
 # Run one deck in the work folder, echo its log, and return the log
-proc simulate {name body header params} {
+proc simulate {name body header params {levels levels.spice}} {
     global env work
     set lines {}
     foreach line [split $body \n] {
@@ -74,7 +53,7 @@ proc simulate {name body header params} {
         }
     }
     set deck [join [list [lindex $lines 0] $header ".include \"$env(SIGNOFF_NETLIST)\"" \
-        ".include \"levels.spice\"" {*}$params {*}[lrange $lines 1 end]] \n]
+        ".include \"$levels\"" {*}$params {*}[lrange $lines 1 end]] \n]
     write_file [file join $work $name.sp] $deck
 
     puts "== ngspice $name"
@@ -99,23 +78,30 @@ set header [read_file $env(SIGNOFF_HEADER)]
 if {[catch {trimfig::header_at $header $testerTemp $testerVdd} testerHeader]} {
     give_up $testerHeader
 }
-set log [simulate search [read_file [file join $root benches trim_search.sp]] $testerHeader {}]
+set log [simulate search [read_file [file join $root benches trim_search.sp]] $testerHeader {} search_levels.spice]
 if {[catch {
     set code [trimfig::code_value [trimfig::figure $log trim_code]]
     set done [trimfig::figure $log done_read]
-    set residual [trimfig::figure $log search_offset_mv]
 } message]} {
     give_up "search: $message"
 }
-puts "search at $testerTemp C and $testerVdd V found code $code, done $done"
+if {$done < 0.5} {
+    give_up "search: trim_done was low when the tester read the code"
+}
+puts "search at $testerTemp C and $testerVdd V found code $code"
 
-# Hold the code on the static pins at the corner and read OTA1's offset
+# Hold the code on the static pins and read OTA1's offset, on the tester and at the corner
 set params {}
 set bit 0
 foreach value [trimfig::code_bits $code] {
     lappend params ".param code_b[incr bit]=$value"
 }
-set log [simulate hold [read_file [file join $root benches trim_hold.sp]] $header $params]
+set holdDeck [read_file [file join $root benches trim_hold.sp]]
+set log [simulate tester $holdDeck $testerHeader $params]
+if {[catch {set residual [trimfig::figure $log ota_offset_mv]} message]} {
+    give_up "hold on the tester: $message"
+}
+set log [simulate hold $holdDeck $header $params]
 if {[catch {set ota [trimfig::figure $log ota_offset_mv]} message]} {
     give_up "hold: $message"
 }
