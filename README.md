@@ -78,7 +78,7 @@ Each transient starts with `en` low and runs the production sequence of the macr
 | `trim_range` | Trim core and bias in a unity-gain fixture at codes 0 and 127 | trim_range, untrimmed_sigma |
 | `trim` | Five decks of one mismatch sample. The search deck runs the production search at 27 C and 1.8 V, with trim_en 30 clocks after `en`, and holds integrator 2 as its load only (the `sc2` leaf, OTA2 left out). Decks of the trim core and bias then hold the found code on the static pins and read OTA1's offset in a unity-gain fixture, at 27 C and 1.8 V (the residual) and at the corner. The `latch_threshold` deck reads the latch alone at the corner, and a small AC deck measures Cg/Cs1 from the capacitors of `sc1` in the simulated netlist. The figure is OTA1's offset times 1 + Cg/Cs1, less Cg/Cs1 times the latch threshold | trimmed_offset |
 | `startup` | `en` rises with every CMFB capacitor uncharged | startup |
-| `latch_threshold` | The latch alone through real source impedances, with an up and down ramp of its input on each path and a 1 mV decision either side of the threshold. The `trim` bench runs it at each corner and sample | none of its own (prints latch_threshold_mv, latch_hysteresis_mv, trim_threshold_mv, latch_idd_ua, strobe_delay_ns) |
+| `latch_threshold` | The latch alone through real source impedances, with an up and down ramp of its input on each path and a 1 mV decision either side of the threshold, after a first stretch with `en` low. The `trim` bench runs it at each corner and sample | none of its own (prints latch_threshold_mv, latch_hysteresis_mv, trim_threshold_mv, latch_idd_ua, latch_off_ua, strobe_delay_ns) |
 | `logic` | Icarus bench of the trim search with forced wrong decisions, and a reset test | logic_bench, logic_reset |
 | `flow` | Stock OpenROAD flow on sky130hd at slow and fast corners with 5 % derate | logic_routed, logic_setup_slack, logic_hold_slack |
 
@@ -105,7 +105,7 @@ Each transient starts with `en` low and runs the production sequence of the macr
 | `vinp`, `vinn` | input | Differential input, common mode VDD/2, full scale +-VDD differential |
 | `clk` | input | 20 MHz clock |
 | `iref` | input | 10 uA reference current, sunk by the macro |
-| `en` | input | High to run; low powers the bias down and resets every CMFB and integrator node |
+| `en` | input | High to run; low powers the bias and the latch preamplifier down, resets every CMFB and integrator node and holds `bs` high |
 | `rst_n` | input | Logic reset, active low |
 | `trim_en` | input | High selects trim mode |
 | `trim_code[6:0]` (`tc1` to `tc7`) | input | Static trim code, used while `trim_en` is low |
