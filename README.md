@@ -61,7 +61,7 @@ The phase drivers have since been sized to their loads, which halves the clock g
 
 | Bench | Cores a run | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| `modulator` | 2 | 14.7 min | | 24.6 min |
+| `modulator` | The search deck of `trim` at 27 C and 1.8 V, then two decks at the corner that run at the same time, one at -0.25 FS and one at +0.25 FS. Each powers up with the found code on the static pins and records 20 clocks after `en`, with 32 clocks to settle and a 256-clock triangular average of the bitstream. The error is the worse of the two and the supply current their mean | function_typical, dc_tracking, supply_current |
 | `ota1_loop` | 1 | 2.8 min | 3.0 min | 3.0 min |
 | `ota2_loop` | 1 | 0.8 min | 0.8 min | 0.9 min |
 
