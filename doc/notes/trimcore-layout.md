@@ -32,9 +32,7 @@ Source and drain strips are taken up and gates down on metal 2, one stub for eac
 
 The planted fault `tests/faults/layout_mirror_crossed.patch` draws the output fingers of mirror A onto trimn, which the schematic-level benches cannot see and LVS must catch.
 
-To use the extracted core in the macro configuration, `signoff/abetrim.toml` must list `trimcore` in `[library] cells` in place of `ota1`, `trim_ladder` and `trim_mirror`, give it a `[[cell]]` entry with `layout = "build/layout/trimcore.gds"` and `parasitics = "c"`, and use the same replacement in the `cell` list of the `trim` bench. The estimated wire loads in `spice/trimcore.spice` must then go, because the extraction replaces them.
-
-Two things break when you make that change. First, `ota1_loop` reads a device probe that the extracted netlist lacks (see below). Second, the planted circuit fault mirror_outputs_swapped edits the mirror schematic only. With the core drawn, trim_range simulates the unchanged layout, so the fault is no longer caught: in a copy of the configuration with the changes above, trim_range passed on the faulty copy. That slip now belongs to the layout fault of `signoff/trimcore.toml`, and the macro configuration needs another circuit fault aimed at a block that stays a schematic.
+The macro configuration `signoff/abetrim.toml` lists `trimcore` in `[library] cells` in place of `ota1`, `trim_ladder` and `trim_mirror`, with a `[[cell]]` entry that names its layout and `parasitics = "c"`, so every bench that holds the core simulates its extraction. The estimated wire loads of the `trimcore` level are gone. `ota1_loop` reads the tail's source-drain voltage from nodes (`tail_vsd_v`), since the extracted netlist renumbers its devices and a device probe no longer reaches the tail. The schematic fault mirror_outputs_swapped was replaced by `ladder_bias_decimal`, which edits the `bias` leaf that stays a schematic, because trim_range no longer sees a change to the mirror schematic.
 
 ## Results
 
