@@ -90,6 +90,11 @@ trim-record: build
 
 # Run each block's shortest bench at the crossings of the corner ranges (not in CI)
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ff_rc_high,ss_rc_low
-CROSSING_BENCHES := trim_range ota1_loop ota2_loop startup
+CROSSING_BENCHES := trim_range ota1_loop ota2_loop startup latch_threshold clockgen
 crossings: build
-	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out build/signoff/crossings
+	@status=0; \
+	echo "== crossings, trim core extracted"; \
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 2 --out build/signoff/crossings-configured || status=1; \
+	echo "== crossings, ota1_loop on the schematic"; \
+	signoff sim sweeps/crossings.toml ota1_loop --corner $(CROSSING_CORNERS) --samples 0 --schematic -j 2 --out build/signoff/crossings-schematic || status=1; \
+	exit $$status
