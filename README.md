@@ -50,6 +50,7 @@ You need a machine with the SKY130 kit under `$PDK_ROOT`, ngspice 45 with d_cosi
 | `make` | Netlists the leaf schematics, compiles the trim logic for ngspice and runs the whole modulator at the typical corner |
 | `make layout` | Draws the trim core in Magic into `build/layout/trimcore.gds` (part of `make build`); `make layout-plot` renews its picture in `doc/` |
 | `make test` | Builds, runs the unit tests and the logic bench, runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make crossings` | Runs each block's shortest testbench at the four crossings of the corner ranges, outside CI (see the guide Corner crossings) |
 
 CI (`.ci/run`) installs what it needs and calls `make test`. In the CI run of commit a150d3e, `make test` took 3626 s on 8 cores, far longer than the 30 minutes aimed at. Its longest run was the modulator bench at ff_cold (48 minutes), where the clock generator's phase drivers needed several times more Newton iterations at -40 C than at 27 C, and the eight cores stayed busy for the first 50 minutes of the run, so the sum of the runs bounds the wall time as much as that one run does.
 
@@ -74,7 +75,7 @@ Each transient starts with `en` low and runs the production sequence of the macr
 | `trim_range` | Trim core and bias in a unity-gain fixture at codes 0 and 127 | trim_range, untrimmed_sigma |
 | `trim` | Two decks of one mismatch sample: the production search at 27 C and 1.8 V, then the code held on the static pins at the corner, with OTA1's offset read in a unity-gain fixture and the latch threshold from an up and down ramp on its inputs. The figure adds 0.026 (Cg/Cs1) of the latch threshold, which reaches the input through the resonator | trimmed_offset |
 | `startup` | `en` rises with every CMFB capacitor uncharged | startup |
-| `latch_threshold` | The latch alone through real source impedances, with an up and down ramp of its input on each path and a 1 mV decision either side of the threshold. It is not yet listed in the configuration | none (prints latch_threshold_mv, latch_hysteresis_mv, trim_threshold_mv, latch_idd_ua, strobe_delay_ns) |
+| `latch_threshold` | The latch alone through real source impedances, with an up and down ramp of its input on each path and a 1 mV decision either side of the threshold. Only the crossings configuration lists it | none (prints latch_threshold_mv, latch_hysteresis_mv, trim_threshold_mv, latch_idd_ua, strobe_delay_ns) |
 | `logic` | Icarus bench of the trim search with forced wrong decisions, and a reset test | logic_bench, logic_reset |
 | `flow` | Stock OpenROAD flow on sky130hd at slow and fast corners with 5 % derate | logic_routed, logic_setup_slack, logic_hold_slack |
 
