@@ -54,6 +54,7 @@ You need a machine with the SKY130 kit under `$PDK_ROOT`, ngspice 45 with d_cosi
 | `make` | Netlists the leaf schematics, compiles the trim logic for ngspice and runs the whole modulator at the typical corner |
 | `make layout` | Draws the trim core in Magic into `build/layout/trimcore.gds` (part of `make build`); `make layout-plot` renews its picture in `doc/` |
 | `make test` | Builds, runs the unit tests and the logic bench, runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make crossings` | Runs each block's shortest testbench at the four crossings of the corner ranges, outside CI (see the guide Corner crossings) |
 
 CI (`.ci/run`) installs what it needs and calls `make test`. In the CI run of commit a150d3e, `make test` took 3626 s on 8 cores, far longer than the 30 minutes aimed at. Its longest run was the modulator bench at ff_cold (48 minutes), where the clock generator's phase drivers needed several times more Newton iterations at -40 C than at 27 C, and the eight cores stayed busy for the first 50 minutes of the run, so the sum of the runs bounds the wall time as much as that one run does.
 
@@ -78,7 +79,7 @@ Each transient starts with `en` low and runs the production sequence of the macr
 | `trim_range` | Trim core and bias in a unity-gain fixture at codes 0 and 127 | trim_range, untrimmed_sigma |
 | `trim` | Five decks of one mismatch sample. The search deck runs the production search at 27 C and 1.8 V, with trim_en 30 clocks after `en`, and holds integrator 2 as its load only (the `sc2` leaf, OTA2 left out). Decks of the trim core and bias then hold the found code on the static pins and read OTA1's offset in a unity-gain fixture, at 27 C and 1.8 V (the residual) and at the corner. The `latch_threshold` deck reads the latch alone at the corner, and a small AC deck measures Cg/Cs1 from the capacitors of `sc1` in the simulated netlist. The figure is OTA1's offset times 1 + Cg/Cs1, less Cg/Cs1 times the latch threshold | trimmed_offset |
 | `startup` | `en` rises with every CMFB capacitor uncharged | startup |
-| `latch_threshold` | The latch alone through real source impedances, with an up and down ramp of its input on each path and a 1 mV decision either side of the threshold, after a first stretch with `en` low. The `trim` bench runs it at each corner and sample | none of its own (prints latch_threshold_mv, latch_hysteresis_mv, trim_threshold_mv, latch_idd_ua, latch_off_ua, strobe_delay_ns) |
+| `latch_threshold` | The latch alone through real source impedances, with an up and down ramp of its input on each path and a 1 mV decision either side of the threshold, after a first stretch with `en` low. The `trim` bench runs it at each corner and sample, and the crossings configuration lists it as a bench | none of its own (prints latch_threshold_mv, latch_hysteresis_mv, trim_threshold_mv, latch_idd_ua, latch_off_ua, strobe_delay_ns) |
 | `logic` | Icarus bench of the trim search with forced wrong decisions, and a reset test | logic_bench, logic_reset |
 | `flow` | Stock OpenROAD flow on sky130hd at slow and fast corners with 5 % derate | logic_routed, logic_setup_slack, logic_hold_slack |
 
