@@ -21,29 +21,33 @@ The trim core is drawn in Magic (`make layout`, 129.2 by 191.3 um). From the bot
 
 ## Results
 
-The figures below come from the schematics, simulated with junction areas and estimated wire loads. They were printed by `signoff run signoff/abetrim.toml` in the CI run of commit a150d3e on a clean clone, which ended SIGNOFF OPEN. Every row that is not met is listed in `signoff/pending` with its reason. The trim core is now drawn and signed off on its own in `signoff/trimcore.toml`, and its extracted figures are in the design note Trim core layout, section Results.
+The trim core is simulated from its extracted layout (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. The figures below come from `signoff sim` runs of single benches on a machine shared with other jobs, each named under the table, and from the partial CI run of commit ac4a25c. A whole `signoff run` of this state has not finished (see CI time below). Every row that is not met is listed in `signoff/pending` with its reason.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|---|
-| function_typical (% FS) | at most 1 | 0.303 | | | | met |
-| dc_tracking (% FS) | at most 1 | 0.303 | 0.230 | 0.472 | 0.218 | met |
-| supply_current (mA) | at most 3.3 | 1.672 | | | | met |
-| ota1_ugf (MHz) | at least 100 | 183.3 | 220.6 | 151.1 | 237.9 | met |
-| ota1_pm (deg) | at least 60 | 85.7 | 84.5 | 85.9 | 84.9 | met |
-| ota1_ugf_shift (%) | at most 5 | 0.76 | 0.85 | 0.76 | 0.76 | met |
-| ota1_pm_shift (%) | at most 5 | 0.10 | 0.13 | 0.10 | 0.10 | met |
-| ota1_cm_pm (deg) | at least 45 | 80.0 | 77.6 | 78.3 | 81.9 | met |
-| ota2_pm (deg) | at least 60 | 87.2 | 85.3 | 87.4 | 86.2 | met |
-| ota2_cm_pm (deg) | at least 45 | 75.9 | 76.8 | 75.8 | 77.1 | met |
-| trim_range (mV) | at least 18 | 31.2 | 27.7 | 33.1 | 27.7 | met |
-| untrimmed_sigma (mV, 30 samples) | at most 3 | 2.62 | | | | met |
-| trimmed_offset (mV, worst of 8 samples) | at most 1 | 0.46 | 1.33 | 0.48 | 1.34 | not met at ss_cold and ff_cold |
-| startup (us) | at most 5 | 0.78 | 0.79 | 0.79 | 0.75 | met |
+| function_typical, dc_tracking (% FS) | at most 1 | 0.339 | | | | 1 |
+| supply_current (mA) | at most 3.3 | 1.924 | | | | 1 |
+| ota1_ugf (MHz) | at least 100 | 168.3 | | 133.2 | not printed | 2 |
+| ota1_pm (deg) | at least 60 | 85.9 | | 87.6 | not printed | 2 |
+| ota1_ugf_shift (%) | at most 5 | 0.40 | | 0.58 | not printed | 2 |
+| ota1_pm_shift (%) | at most 5 | 0.11 | | 0.12 | not printed | 2 |
+| ota1_cm_pm (deg) | at least 45 | 83.4 | | 82.4 | not printed | 2 |
+| ota2_pm (deg) | at least 60 | 90.6 | | | | 3 |
+| ota2_cm_pm (deg) | at least 45 | 80.8 | | | | 3 |
+| trim_range (mV) | at least 18 | 23.66 | 27.87 | 27.29 | 19.67 | 4 |
+| untrimmed_sigma (mV, 30 samples, stretch) | at most 3 | 2.74 | 2.92 | 2.77 | 2.73 | 4 |
+| trimmed_offset (mV, worst of 8 samples) | at most 1 | 0.358 | 0.372 | 0.476 | 0.284 | 5 |
+| startup (us) | at most 5 | 0.974 | | | not printed | 6 |
 | model_sndr, model_sndr_stretch, model_agreement | | | | | | not built |
 
-The goal range_sigmas (trim range over untrimmed sigma, at least 6) is 10.57. The trim logic passed its Icarus bench with 0 failures in 4621 cases and no unknown output after reset, and the stock OpenROAD flow on sky130hd routed it with no violation, a worst setup slack of 12.053 ns and a worst hold slack of 0.219 ns. On the nominal die at tt the search sets code 58, and the converter draws 1.67 mA from vdd and dvdd together.
+1. `signoff sim signoff/abetrim.toml modulator --corner tt -j 2` on commit 62317ed. On the nominal die the search sets code 58.
+2. The CI run of commit ac4a25c (`ota1_loop`), which had not reached ss_cold and ff_cold when this table was written. At ff_cold OTA1's outputs settle 29.4 mV above vcm, beyond the 20 mV that the bench accepts at its operating point (design note OTA1 output common mode).
+3. `signoff sim signoff/abetrim.toml ota2_loop --corner tt` on commit 0182e0a, with the latch leaf as OTA2's load.
+4. `signoff sim signoff/abetrim.toml trim_range --corner ...` on commit f243fe1, 30 samples at each corner.
+5. `signoff sim signoff/abetrim.toml trim --corner tt -j 4` on commit 52586df and `--corner ss_cold,ff_cold,ss_hot -j 4` on commit c358328. The terms of each corner are in the trim budget (`doc/trim_budget.md`).
+6. `signoff sim signoff/abetrim.toml startup` at tt and ff_cold on commit 5bffe58. At ff_cold integrator 1's output common mode ends 26.9 mV from vcm, outside the bench's 20 mV band, for the reason given under run 2.
 
-The trimmed offset misses in mismatch sample 7, which needs code 40. Its code is found at 27 C, and at -40 C OTA1's offset with that code grows to 0.73 mV (ss) and 1.16 mV (ff), because the ladder current does not track gm1 of the input pair. At ss_cold the latch threshold of that sample (-21.9 mV) adds 0.57 mV through the resonator.
+The goal range_sigmas (trim range over untrimmed sigma, at least 6) is 19.67 / 2.92 = 6.73. The drawn core alone (`signoff/trimcore.toml`) gives core_trim_range of 23.66, 27.87, 27.29 and 19.67 mV at the four corners (`signoff sim signoff/trimcore.toml trim_range` on commit 0e6ce28), and its reach at the corner differs from the reach at 27 C and 1.8 V in the same process by 0, -1.85, -1.64 and -0.18 % (`reach_tracking_pct`). The trim logic passed its Icarus bench with 0 failures in 4621 cases and no unknown output after reset, and the stock OpenROAD flow on sky130hd routed it with no violation, a worst setup slack of 12.053 ns and a worst hold slack of 0.219 ns (CI run of commit a150d3e; the logic has not changed since).
 
 ## Using it
 
@@ -56,17 +60,25 @@ You need a machine with the SKY130 kit under `$PDK_ROOT`, ngspice 45 with d_cosi
 | `make test` | Builds, runs the unit tests and the logic bench, runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make crossings` | Runs each block's shortest testbench at the four crossings of the corner ranges, outside CI (see the guide Corner crossings) |
 
-CI (`.ci/run`) installs what it needs and calls `make test`. In the CI run of commit a150d3e, `make test` took 3626 s on 8 cores, far longer than the 30 minutes aimed at. Its longest run was the modulator bench at ff_cold (48 minutes), where the clock generator's phase drivers needed several times more Newton iterations at -40 C than at 27 C, and the eight cores stayed busy for the first 50 minutes of the run, so the sum of the runs bounds the wall time as much as that one run does.
+CI (`.ci/run`) installs what it needs and calls `make test`.
 
-The phase drivers have since been sized to their loads, which halves the clock generator's iterations at ff_cold, and the modulator bench now runs its two DC inputs as two decks at once. The wall times below are single runs of `signoff sim -j 2` on the schematic, on a machine shared with other jobs. A whole `make test` has not been timed since.
+## CI time
 
-| Bench | Cores a run | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| `modulator` | 2 | 14.7 min | | 24.6 min |
-| `ota1_loop` | 1 | 2.8 min | 3.0 min | 3.0 min |
-| `ota2_loop` | 1 | 0.8 min | 0.8 min | 0.9 min |
+`make test` does not fit in the 30 minutes aimed at. Each row is judged on transistors, and the rows need 32 runs of the trim search, 8 modulator decks of 15.6 us, 4 start-up transients of 8 us and 4 OTA1 loop runs with six 6 us transients each, all on the whole or most of the macro with the extracted trim core. One Newton iteration of the macro costs about 3 ms, almost all of it in device evaluation, and the clock generator's edges set about 230 time points a clock. The search and modulator benches were cut down without easing a corner or a sample (design note Run time of the trim bench), which brought a trim run from about 25 to about 10 CPU minutes. The CI run of commit ac4a25c started at the same time as other jobs and had run only `modulator`, `ota1_loop` and `ota2_loop` after 37 minutes.
 
-The modulator run at ff_cold is close to the 25 minutes that a single run may take. The loop benches became slower with the switch network as their load (at tt, ota1_loop took 1.4 min and ota2_loop 0.2 min before).
+The times below are single runs, on a machine with a load of 8 to 14 on 8 cores, so they are a guide only.
+
+| Bench | Cores a run | Time | Run |
+|---|---|---|---|
+| `trim` | 1 | 9.6 min at tt (search 8.8 min, each trim core deck 14 s, latch deck 54 s) | commit 52586df, 4 runs at once |
+| `modulator` | 1, then 2 | 38 min at tt (search 9 min, DC decks 28 min) | commit 62317ed |
+| `ota1_loop` | 1 | 20 min at tt, 12 to 15 min at the crossings | commit aa14211, and doc/crossings.md |
+| `ota2_loop` | 1 | 1.5 to 3 min | doc/crossings.md |
+| `startup` | 1 | 24 min at ff_cold, 15 to 21 min at the crossings | commit 5bffe58 |
+| `trim_range` | 1 | about 40 s a sample, 1.6 min with the tracking repeat of `signoff/trimcore.toml` | commit f243fe1 |
+| `latch_threshold` | 1 | 45 to 64 s | doc/crossings.md |
+
+The trim bench's 32 runs take about 320 CPU minutes, the modulator's 4 runs about 260, and the other benches about 290, so `make test` needs at least 110 minutes on 8 cores. The row ci-time in `signoff/pending` holds this open.
 
 ## Testbenches
 

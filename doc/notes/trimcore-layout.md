@@ -52,6 +52,8 @@ The rows below come from the extracted layout, with the bias leaf as a schematic
 
 The extracted wiring takes 11 to 17 % off the unity-gain frequency, mostly through the output and folding-node tracks, and leaves the phase margin within 2 degrees of the schematic. With the same copy of the configuration, `trim_range` gave 30.54 mV at tt, and the stretch row untrimmed_sigma gave 3.42 mV over its 30 mismatch samples, above its 3 mV (schematic 2.62 mV). The same run on the previous row order, whose devices and nets were the same, gave 2.64 mV. The extracted netlist numbers its devices by position, so each row order hands the fixed-seed mismatch draws to other devices, and a 30-sample sigma moves by about 13 % from one draw to the next. The goal range_sigmas still holds (27.02 / 3.42 = 7.9 against 6), but untrimmed_sigma on the extracted core should be read from more samples before the drawn core replaces the schematics. The modulator, trim and startup benches were not run on the extracted core. The deck that signoff writes for the modulator was checked to hold the extracted core in place of the trimcore level that the macro level includes.
 
+With the constant-gm bias and the ladder source of 15/1 um (three fingers), the extracted core gives core_trim_range of 23.66 mV at tt, 27.87 mV at ss_cold, 27.29 mV at ss_hot and 19.67 mV at ff_cold (`signoff sim signoff/trimcore.toml trim_range` on commit 0e6ce28). In the macro configuration, `ota1_loop` on the extracted core gives 168.3 MHz and 85.9 degrees at tt and 133.2 MHz and 87.6 degrees at ss_hot (CI run of commit ac4a25c). At ff_cold it prints no figure, because OTA1's output common mode settles 29.4 mV above vcm (design note OTA1 output common mode).
+
 ## Failures met while drawing
 
 - The generators draw a poly contact at both ends of each finger. The unused top contacts of the short devices (L = 0.15 um and 0.35 um) have too little metal 1 (met1.6, 53 places). The script now widens every top contact to 0.26 by 0.32 um.
