@@ -104,7 +104,7 @@ Each transient starts with `en` low and runs the production sequence of the macr
 | `spice/` | Hand-written levels: `trimcore`, `integrator1`, `integrator2`, the macro `abetrim`, and the co-simulation wrapper of the logic |
 | `rtl/` | `trim_search.sv`, the trim search |
 | `benches/` | ngspice testbenches, run by `signoff` |
-| `scripts/` | Measurement code (the bitstream's triangular average, the trim bench figures) |
+| `scripts/` | Measurement code (the bitstream's triangular average, the trim bench figures, the output spectrum and SNDR) and the writer of the macro levels for command benches |
 | `tests/` | Unit tests, the logic testbench, test cases and planted faults |
 | `signoff/` | The configuration, the locked limits and the pending list |
 | `doc/` | Design review table and design notes |
