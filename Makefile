@@ -66,6 +66,7 @@ unit-test:
 	tclsh tests/test_trim_figures.tcl
 	tclsh tests/test_levels.tcl
 	tclsh tests/test_spectrum.tcl
+	tclsh tests/test_model.tcl
 
 # Run every configuration whole; only SIGNOFF PASS is signed off
 signoff: build
