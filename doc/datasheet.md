@@ -1,0 +1,85 @@
+# Abetrim datasheet
+
+Abetrim is a second-order switched-capacitor delta-sigma modulator hard macro on SKY130 (sky130A, 1.8 V devices). It samples at 20 MS/s with an oversampling ratio of 32, so its band is 312.5 kHz, and it is meant as the baseband ADC of one I or Q channel of a zero-IF receiver. The offset of the first integrator's OTA is trimmed on the chip. A successive-approximation search sets a 7-bit radix-1.77 current-steering ladder in 112 clocks, and you then hold the code on static pins.
+
+## Block diagram
+
+```
+            +-------------------- DAC (rails) <---------------------+---------------+
+            v                                                      |               |
+vinp/vinn -> sc1 -> ota1 (trimmed) -> sc2 -> ota2 ----+---> mux -> latch -> SR ----+--> bs
+            ^  ^      ^     ^                         |      ^
+            |  +------|-----|------ Cg (resonator) ---+      | mode: the latch reads ota1
+            |     trim_mirror <- trim_ladder <- code, section 8
+ vcmi (summing nodes, trim short)        vcm (inputs, outputs, CMFB, latch)
+
+clk -> clockgen (p1, p1d, p2, p2d, CMFB phases, strobe)      iref -> bias (constant-gm core, ladder bias, vcm, vcmi)
+clk, decision, trim_en, trim_code -> trim_search -> code, section 8, short, trim_result, trim_done
+```
+
+The loop is a Boser-Wooley structure with delaying integrators (a1 = b1 = 0.25, a2 = 0.5, b2 = 0.25) and a resonator branch Cg/Ci1 = 0.0064 from the second integrator into the first. The DAC references are the analog rails, so full scale (FS) is a differential input of +-VDD.
+
+![Trim core layout](trimcore_layout.png)
+
+The trim core (OTA1, the ladder and both mirrors) is drawn in Magic and measures 129.2 by 191.3 um. The other blocks are schematics.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| `vdd`, `vss` | supply | Analog supply 1.71 to 1.89 V, and ground |
+| `dvdd` | supply | Supply of the logic and the clock generator, same range |
+| `vinp`, `vinn` | input | Differential input, common mode VDD/2, full scale +-VDD differential |
+| `clk` | input | 20 MHz clock |
+| `iref` | input | 10 uA reference current, sunk by the macro; it sets the ladder current |
+| `en` | input | High to run. Low powers down the bias and the latch's preamplifier, resets every CMFB and integrator node and holds `bs` high |
+| `rst_n` | input | Logic reset, active low |
+| `trim_en` | input | High selects trim mode |
+| `trim_code[6:0]` | input | Static trim code, used while `trim_en` is low |
+| `bs` | output | Bitstream, one bit a clock, valid at the falling edge of `clk` |
+| `trim_result[6:0]` | output | Code found by the search |
+| `trim_done` | output | High once the search has finished, until `trim_en` falls |
+
+## Electrical characteristics
+
+Conditions: the corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.71 V, high resistors and capacitors), ss_hot (85 C, 1.71 V, high) and ff_cold (-40 C, 1.89 V, low). The view says where a figure comes from. The trim core is always its extracted layout (capacitance only), and every other block is its schematic with junction areas and estimated wire loads. Mismatch figures are the worst of the samples named. Each run is listed under the table.
+
+| Parameter | Condition | Min | Typ | Max | Limit | View | Run |
+|---|---|---|---|---|---|---|---|
+| DC error at +-0.25 FS, 256-clock triangular average | tt | | 0.339 % FS | | at most 1 % FS | transistors | 1 |
+| Supply current, vdd and dvdd | tt, converting | | 1.924 mA | | at most 3.3 mA | transistors | 1 |
+| Latch current with `en` low | tt, 8 samples | 1.5 nA | | 1.9 nA | | schematic | 2 |
+| OTA1 unity-gain frequency with its integrator load | tt and ss_hot, codes 0, 64, 127 | 133.2 MHz (ss_hot) | 168.3 MHz | | at least 100 MHz | extracted | 3 |
+| OTA1 phase margin | tt and ss_hot | 85.9 deg (tt) | | 87.6 deg (ss_hot) | at least 60 deg | extracted | 3 |
+| OTA1 UGF change from mid code to an end code | tt and ss_hot | | | 0.58 % | at most 5 % | extracted | 3 |
+| OTA1 phase margin change | tt and ss_hot | | | 0.12 % | at most 5 % | extracted | 3 |
+| OTA1 CMFB phase margin | tt and ss_hot | 82.4 deg | | | at least 45 deg | extracted | 3 |
+| OTA2 phase margin, latch as load | tt, ss_cold | 90.4 deg (ss_cold) | 90.6 deg | | at least 60 deg | schematic | 3, 4 |
+| OTA2 CMFB phase margin | tt, ss_cold | 79.5 deg (ss_cold) | 80.8 deg | | at least 45 deg | schematic | 3, 4 |
+| Trim range, lesser direction | all four corners | 19.67 mV (ff_cold) | 23.66 mV | 27.87 mV (ss_cold) | at least 18 mV | extracted | 5 |
+| Untrimmed offset sigma | 30 samples at each corner | 2.73 mV | 2.74 mV | 2.92 mV (ss_cold) | at most 3 mV (stretch) | extracted | 5 |
+| Trimmed input offset, code found at 27 C and 1.8 V | 8 samples at each corner | | 0.358 mV (tt) | 0.476 mV (ss_hot) | at most 1 mV | transistors | 6 |
+| Latch threshold | 8 samples at each corner | -1.75 mV | | 1.5 mV | | schematic | 6 |
+| Strobe to `bs` | 8 samples at each corner | 0.77 ns | | 1.51 ns (ss_hot) | | schematic | 6 |
+| Start-up, `en` to both integrators within 20 mV of common mode | tt | | 0.974 us | | at most 5 us | transistors | 7 |
+| Model SNDR at -6 dBFS | ss_hot | | | | at least 54 dB | model | not built |
+| Model DC agreement with the transistors | tt | | | | at most 0.5 % FS | model | not built |
+
+1. `signoff sim signoff/abetrim.toml modulator --corner tt -j 2`, commit 62317ed.
+2. The `latch_threshold` testbench on the latch alone, commit 0182e0a (design note Latch power-down).
+3. The CI run of commit ac4a25c (`ota1_loop` at tt and ss_hot) and `signoff sim signoff/abetrim.toml ota2_loop --corner tt`, commit 0182e0a.
+4. The CI run of commit ac4a25c (`ota2_loop` at ss_cold).
+5. `signoff sim signoff/abetrim.toml trim_range` with 30 samples at each corner, commit f243fe1.
+6. `signoff sim signoff/abetrim.toml trim` with 8 samples, commits 52586df (tt) and c358328 (the other corners). The terms are in the trim budget (`doc/trim_budget.md`).
+7. `signoff sim signoff/abetrim.toml startup --corner tt`, commit 5bffe58.
+
+Not met: at ff_cold, OTA1's output common mode settles 29.4 mV above vcm on the extracted core, beyond the 20 mV that the loop and start-up benches accept, so neither prints a figure there (design note OTA1 output common mode). The other corners of the modulator, the OTA1 loop at ss_cold and the start-up at ss_cold and ss_hot have not been run on this state. `signoff/pending` lists every open row.
+
+## Production trim
+
+1. Power up with `en` and `rst_n` high and `trim_en` low, and run the clock for 100 clocks.
+2. Raise `trim_en` on a falling edge of `clk`.
+3. Read `trim_result` at the 113th rising edge after `trim_en` rose, with `trim_en` still high. `trim_done` is high then.
+4. Drive the result on `trim_code` and release `trim_en` on a falling edge.
+
+Trim at 27 C and 1.8 V. In the trim bench, the code found there held the offset within 0.48 mV for 8 mismatch samples at each of the four corners (run 6). A step of the search is 16 clocks: the outputs of OTA1 are shorted during its first clock, and the latch reads them on the rising edge of its 16th. In use, keep the code on `trim_code` from power-up with `trim_en` low.
