@@ -108,7 +108,7 @@ Each transient starts with `en` low and runs the production sequence of the macr
 | `scripts/` | Measurement code (the bitstream's triangular average, the trim bench figures, the output spectrum and SNDR) and the writer of the macro levels for command benches |
 | `tests/` | Unit tests, the logic testbench, test cases and planted faults |
 | `signoff/` | The configuration, the locked limits and the pending list |
-| `doc/` | Design review table and design notes |
+| `doc/` | Datasheet, design review table, trim budget, crossing table and design notes |
 
 ## Macro ports
 
