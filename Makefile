@@ -6,7 +6,7 @@ CELLS := ota1 ota2 trim_ladder trim_mirror sc1 sc2 latch clockgen bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists logic layout layout-plot modulator clock-timing resistor-tc test unit-test signoff pending schematics flow clean trim-record crossings
+.PHONY: all build netlists logic layout layout-plot modulator clock-timing resistor-tc plots test unit-test signoff pending schematics flow clean trim-record crossings
 
 all: build modulator
 
@@ -46,6 +46,11 @@ layout-plot: doc/trimcore_layout.png
 
 doc/trimcore_layout.png: build/layout/trimcore.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@
+
+# Draw the datasheet's trimmed-offset plot from trim runs (TRIM_RUNS: spec folders of signoff sim)
+TRIM_RUNS ?= build/signoff/abetrim.sim.trim/spec
+plots:
+	tclsh scripts/plot_trim.tcl doc/plots/trimmed_offset.png $(TRIM_RUNS)
 
 # Run the whole modulator at the typical corner
 modulator: build

@@ -75,6 +75,12 @@ Conditions: the corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.71 V, high resis
 
 Not met: at ff_cold, OTA1's output common mode settles 29.4 mV above vcm on the extracted core, beyond the 20 mV that the loop and start-up benches accept, so neither prints a figure there (design note OTA1 output common mode). The other corners of the modulator, the OTA1 loop at ss_cold and the start-up at ss_cold and ss_hot have not been run on this state. `signoff/pending` lists every open row.
 
+## Curves
+
+Trimmed input offset of each mismatch sample at each corner, with the code found at 27 C and 1.8 V (run 6). `make plots TRIM_RUNS="..."` draws it from the spec folders of trim runs (`scripts/plot_trim.tcl`, gnuplot).
+
+![Trimmed offset](plots/trimmed_offset.png)
+
 ## Production trim
 
 1. Power up with `en` and `rst_n` high and `trim_en` low, and run the clock for 100 clocks.
