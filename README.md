@@ -57,6 +57,7 @@ You need a machine with the SKY130 kit under `$PDK_ROOT`, ngspice 45 with d_cosi
 |---|---|
 | `make` | Netlists the leaf schematics, compiles the trim logic for ngspice and runs the whole modulator at the typical corner |
 | `make layout` | Draws the trim core in Magic into `build/layout/trimcore.gds` (part of `make build`); `make layout-plot` renews its picture in `doc/` |
+| `make plots` | Draws the datasheet's trimmed-offset plot with gnuplot from the folders of trim runs given in `TRIM_RUNS` |
 | `make test` | Builds, runs the unit tests and the logic bench, runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make crossings` | Runs each block's shortest testbench at the four crossings of the corner ranges, outside CI (see the guide Corner crossings) |
 
