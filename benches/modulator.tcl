@@ -18,20 +18,11 @@ proc give_up {message} {
 
 namespace import levels::read_file levels::write_file
 
-# Check the environment
-foreach name {DIR HEADER NETLIST} {
-    if {![info exists env(SIGNOFF_$name)] || $env(SIGNOFF_$name) eq ""} {
-        give_up "SIGNOFF_$name is not set; run the bench through signoff"
-    }
+# Check the environment and the logic image
+if {[catch {levels::environment $root} found]} {
+    give_up $found
 }
-if {[auto_execok ngspice] eq ""} {
-    give_up "ngspice is not installed"
-}
-set work $env(SIGNOFF_DIR)
-set image [file join $root build logic trim_search.vvp]
-if {![file exists $image]} {
-    give_up "$image is missing; run make build"
-}
+lassign $found work image
 
 # Write the macro's levels; the search deck brings its own stand-in for integrator 2
 foreach {name skip} {levels.spice {} search_levels.spice {integrator2.spice}} {

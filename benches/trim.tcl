@@ -16,19 +16,11 @@ proc give_up {message} {
 
 namespace import levels::read_file levels::write_file
 
-foreach name {DIR HEADER NETLIST} {
-    if {![info exists env(SIGNOFF_$name)] || $env(SIGNOFF_$name) eq ""} {
-        give_up "SIGNOFF_$name is not set; run the bench through signoff"
-    }
+# Check the environment and the logic image
+if {[catch {levels::environment $root} found]} {
+    give_up $found
 }
-if {[auto_execok ngspice] eq ""} {
-    give_up "ngspice is not installed"
-}
-set work $env(SIGNOFF_DIR)
-set image [file join $root build logic trim_search.vvp]
-if {![file exists $image]} {
-    give_up "$image is missing; run make build"
-}
+lassign $found work image
 
 # Link the logic image under a short lowercase name, since ngspice lowercases sim_args
 set link [file join $work trim_search.vvp]

@@ -19,6 +19,25 @@ proc levels::write_file {path text} {
     close $channel
 }
 
+# Check what a command bench needs from signoff and the build, and return
+# its work folder and the logic image
+proc levels::environment {root} {
+    global env
+    foreach name {DIR HEADER NETLIST} {
+        if {![info exists env(SIGNOFF_$name)] || $env(SIGNOFF_$name) eq ""} {
+            error "SIGNOFF_$name is not set; run the bench through signoff"
+        }
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not installed"
+    }
+    set image [file join $root build logic trim_search.vvp]
+    if {![file exists $image]} {
+        error "$image is missing; run make build"
+    }
+    return [list $env(SIGNOFF_DIR) $image]
+}
+
 # Return the lowercase names of the subcircuits that a netlist defines
 proc levels::subckt_names {text} {
     set names {}

@@ -66,6 +66,25 @@ test missing-level {a missing included level fails} -setup {
     levels::write_file $level $saved
 } -returnCodes error -match glob -result {couldn't open*absent.spice*}
 
+test environment-unset {a bench outside signoff fails} -setup {
+    set saved [array get env SIGNOFF_*]
+    array unset env SIGNOFF_*
+} -body {
+    levels::environment $root
+} -cleanup {
+    array set env $saved
+} -returnCodes error -result {SIGNOFF_DIR is not set; run the bench through signoff}
+
+test environment-image {a missing logic image fails} -setup {
+    set saved [array get env SIGNOFF_*]
+    array set env {SIGNOFF_DIR /tmp SIGNOFF_HEADER header.spice SIGNOFF_NETLIST cells.spice}
+} -body {
+    levels::environment $cases
+} -cleanup {
+    array unset env SIGNOFF_*
+    array set env $saved
+} -returnCodes error -match glob -result {*build/logic/trim_search.vvp is missing; run make build}
+
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)
 cleanupTests
