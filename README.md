@@ -41,7 +41,7 @@ The trim core is simulated from its extracted layout (capacitance only) and ever
 | model_sndr, model_sndr_stretch, model_agreement | | | | | | not built |
 
 1. `signoff sim signoff/abetrim.toml modulator --corner tt -j 2` on commit 62317ed. On the nominal die the search sets code 58.
-2. The CI run of commit ac4a25c (`ota1_loop`), in which the runs at ss_cold and ff_cold were still going after 40 minutes. At ff_cold OTA1's outputs settle 29.4 mV above vcm, beyond the 20 mV that the bench accepts at its operating point (design note OTA1 output common mode).
+2. The CI run of commit ac4a25c (`ota1_loop`). At ss_cold the run did not finish within the bench's 45 minutes on a machine loaded to 12 on 8 cores. At ff_cold OTA1's outputs settle 29.4 mV above vcm, beyond the 20 mV that the bench accepts at its operating point (design note OTA1 output common mode).
 3. `signoff sim signoff/abetrim.toml ota2_loop --corner tt` on commit 0182e0a, with the latch leaf as OTA2's load.
 4. `signoff sim signoff/abetrim.toml trim_range --corner ...` on commit f243fe1, 30 samples at each corner.
 5. `signoff sim signoff/abetrim.toml trim --corner tt -j 4` on commit 52586df and `--corner ss_cold,ff_cold,ss_hot -j 4` on commit c358328. The terms of each corner are in the trim budget (`doc/trim_budget.md`).
