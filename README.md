@@ -32,8 +32,8 @@ The trim core is simulated from its extracted layout (capacitance only) and ever
 | ota1_ugf_shift (%) | at most 5 | 0.40 | | 0.58 | not printed | 2 |
 | ota1_pm_shift (%) | at most 5 | 0.11 | | 0.12 | not printed | 2 |
 | ota1_cm_pm (deg) | at least 45 | 83.4 | | 82.4 | not printed | 2 |
-| ota2_pm (deg) | at least 60 | 90.6 | | | | 3 |
-| ota2_cm_pm (deg) | at least 45 | 80.8 | | | | 3 |
+| ota2_pm (deg) | at least 60 | 90.6 | 90.4 | | 90.3 | 3, 7 |
+| ota2_cm_pm (deg) | at least 45 | 80.8 | 79.5 | | 82.0 | 3, 7 |
 | trim_range (mV) | at least 18 | 23.66 | 27.87 | 27.29 | 19.67 | 4 |
 | untrimmed_sigma (mV, 30 samples, stretch) | at most 3 | 2.74 | 2.92 | 2.77 | 2.73 | 4 |
 | trimmed_offset (mV, worst of 8 samples) | at most 1 | 0.358 | 0.372 | 0.476 | 0.284 | 5 |
@@ -46,6 +46,7 @@ The trim core is simulated from its extracted layout (capacitance only) and ever
 4. `signoff sim signoff/abetrim.toml trim_range --corner ...` on commit f243fe1, 30 samples at each corner.
 5. `signoff sim signoff/abetrim.toml trim --corner tt -j 4` on commit 52586df and `--corner ss_cold,ff_cold,ss_hot -j 4` on commit c358328. The terms of each corner are in the trim budget (`doc/trim_budget.md`).
 6. `signoff sim signoff/abetrim.toml startup` at tt and ff_cold on commit 5bffe58. At ff_cold integrator 1's output common mode ends 26.9 mV from vcm, outside the bench's 20 mV band, for the reason given under run 2.
+7. The CI run of commit ac4a25c (`ota2_loop` at ss_cold and ff_cold), with the latch leaf as OTA2's load.
 
 The goal range_sigmas (trim range over untrimmed sigma, at least 6) is 19.67 / 2.92 = 6.73. The drawn core alone (`signoff/trimcore.toml`) gives core_trim_range of 23.66, 27.87, 27.29 and 19.67 mV at the four corners (`signoff sim signoff/trimcore.toml trim_range` on commit 0e6ce28), and its reach at the corner differs from the reach at 27 C and 1.8 V in the same process by 0, -1.85, -1.64 and -0.18 % (`reach_tracking_pct`). The trim logic passed its Icarus bench with 0 failures in 4621 cases and no unknown output after reset, and the stock OpenROAD flow on sky130hd routed it with no violation, a worst setup slack of 12.053 ns and a worst hold slack of 0.219 ns (CI run of commit a150d3e; the logic has not changed since).
 

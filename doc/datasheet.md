@@ -54,8 +54,8 @@ Conditions: the corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.71 V, high resis
 | OTA1 UGF change from mid code to an end code | tt and ss_hot | | | 0.58 % | at most 5 % | extracted | 3 |
 | OTA1 phase margin change | tt and ss_hot | | | 0.12 % | at most 5 % | extracted | 3 |
 | OTA1 CMFB phase margin | tt and ss_hot | 82.4 deg | | | at least 45 deg | extracted | 3 |
-| OTA2 phase margin, latch as load | tt, ss_cold | 90.4 deg (ss_cold) | 90.6 deg | | at least 60 deg | schematic | 3, 4 |
-| OTA2 CMFB phase margin | tt, ss_cold | 79.5 deg (ss_cold) | 80.8 deg | | at least 45 deg | schematic | 3, 4 |
+| OTA2 phase margin, latch as load | tt, ss_cold, ff_cold | 90.3 deg (ff_cold) | 90.6 deg | | at least 60 deg | schematic | 3, 4 |
+| OTA2 CMFB phase margin | tt, ss_cold, ff_cold | 79.5 deg (ss_cold) | 80.8 deg | | at least 45 deg | schematic | 3, 4 |
 | Trim range, lesser direction | all four corners | 19.67 mV (ff_cold) | 23.66 mV | 27.87 mV (ss_cold) | at least 18 mV | extracted | 5 |
 | Untrimmed offset sigma | 30 samples at each corner | 2.73 mV | 2.74 mV | 2.92 mV (ss_cold) | at most 3 mV (stretch) | extracted | 5 |
 | Trimmed input offset, code found at 27 C and 1.8 V | 8 samples at each corner | | 0.358 mV (tt) | 0.476 mV (ss_hot) | at most 1 mV | transistors | 6 |
@@ -68,7 +68,7 @@ Conditions: the corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.71 V, high resis
 1. `signoff sim signoff/abetrim.toml modulator --corner tt -j 2`, commit 62317ed.
 2. The `latch_threshold` testbench on the latch alone, commit 0182e0a (design note Latch power-down).
 3. The CI run of commit ac4a25c (`ota1_loop` at tt and ss_hot) and `signoff sim signoff/abetrim.toml ota2_loop --corner tt`, commit 0182e0a.
-4. The CI run of commit ac4a25c (`ota2_loop` at ss_cold).
+4. The CI run of commit ac4a25c (`ota2_loop` at ss_cold and ff_cold).
 5. `signoff sim signoff/abetrim.toml trim_range` with 30 samples at each corner, commit f243fe1.
 6. `signoff sim signoff/abetrim.toml trim` with 8 samples, commits 52586df (tt) and c358328 (the other corners). The terms are in the trim budget (`doc/trim_budget.md`).
 7. `signoff sim signoff/abetrim.toml startup --corner tt`, commit 5bffe58.
