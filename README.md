@@ -67,7 +67,7 @@ CI (`.ci/run`) installs what it needs and calls `make test`.
 
 ## CI time
 
-`make test` does not fit in the 30 minutes aimed at. Each row is judged on transistors, and the rows need 32 runs of the trim search, 8 modulator decks of 15.6 us, 4 start-up transients of 8 us and 4 OTA1 loop runs with six 6 us transients each, all on the whole or most of the macro with the extracted trim core. One Newton iteration of the macro costs about 3 ms, almost all of it in device evaluation, and the clock generator's edges set about 230 time points a clock. The search and modulator benches were cut down without easing a corner or a sample (design note Run time of the trim bench), which brought a trim run from about 25 to about 10 CPU minutes. The CI run of commit ac4a25c started at the same time as other jobs and had run only `modulator`, `ota1_loop` and `ota2_loop` after 37 minutes.
+`make test` does not fit in the 30 minutes aimed at. Each row is judged on transistors, and the rows need 32 runs of the trim search, 8 modulator decks of 15.6 us, 4 start-up transients of 8 us and 4 OTA1 loop runs with six 6 us transients each, all on the whole or most of the macro with the extracted trim core. One Newton iteration of the macro costs about 3 ms, almost all of it in device evaluation, and the clock generator's edges set about 230 time points a clock. The search and modulator benches were cut down without easing a corner or a sample (design note Run time of the trim bench), which brought a trim run from about 25 to about 10 CPU minutes. The CI run of commit ac4a25c shared the machine with other jobs for its first hour. After 75 minutes it had finished the loop benches and the modulator at tt, ss_cold and ss_hot, and was running `trim` and `trim_range`.
 
 The times below are single runs, on a machine with a load of 8 to 14 on 8 cores, so they are a guide only.
 
