@@ -25,7 +25,7 @@ The trim core is simulated from its extracted layout (capacitance only) and ever
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|---|
-| function_typical, dc_tracking (% FS) | at most 1 | 0.339 | 0.230 | 0.472 | | 1, 8 |
+| function_typical, dc_tracking (% FS) | at most 1 | 0.339 | 0.230 | 0.472 | 0.291 | 1, 8 |
 | supply_current (mA) | at most 3.3 | 1.924 | | | | 1 |
 | ota1_ugf (MHz) | at least 100 | 168.3 | | 133.2 | not printed | 2 |
 | ota1_pm (deg) | at least 60 | 85.9 | | 87.6 | not printed | 2 |
@@ -47,7 +47,7 @@ The trim core is simulated from its extracted layout (capacitance only) and ever
 5. `signoff sim signoff/abetrim.toml trim --corner tt -j 4` on commit 52586df and `--corner ss_cold,ff_cold,ss_hot -j 4` on commit c358328. The terms of each corner are in the trim budget (`doc/trim_budget.md`).
 6. `signoff sim signoff/abetrim.toml startup` at tt and ff_cold on commit 5bffe58. At ff_cold integrator 1's output common mode ends 26.9 mV from vcm, outside the bench's 20 mV band, for the reason given under run 2.
 7. The CI run of commit ac4a25c (`ota2_loop` at ss_cold and ff_cold), with the latch leaf as OTA2's load.
-8. The CI run of commit ac4a25c (`modulator` at ss_cold and ss_hot, about 60 minutes each on a machine loaded to 12 on 8 cores). It gives the same figures as run 1 at tt (0.339 % FS, 1.924 mA), and code 58 at every corner.
+8. The CI run of commit ac4a25c (`modulator` at ss_cold, ss_hot and ff_cold, 59 to 90 minutes each on a machine loaded to 12 on 8 cores). It gives the same figures as run 1 at tt (0.339 % FS, 1.924 mA), and code 58 at every corner.
 
 The goal range_sigmas (trim range over untrimmed sigma, at least 6) is 19.67 / 2.92 = 6.73. The drawn core alone (`signoff/trimcore.toml`) gives core_trim_range of 23.66, 27.87, 27.29 and 19.67 mV at the four corners (`signoff sim signoff/trimcore.toml trim_range` on commit 0e6ce28), and its reach at the corner differs from the reach at 27 C and 1.8 V in the same process by 0, -1.85, -1.64 and -0.18 % (`reach_tracking_pct`). The trim logic passed its Icarus bench with 0 failures in 4621 cases and no unknown output after reset, and the stock OpenROAD flow on sky130hd routed it with no violation, a worst setup slack of 12.053 ns and a worst hold slack of 0.219 ns (CI run of commit a150d3e; the logic has not changed since).
 
@@ -67,14 +67,14 @@ CI (`.ci/run`) installs what it needs and calls `make test`.
 
 ## CI time
 
-`make test` does not fit in the 30 minutes aimed at. Each row is judged on transistors, and the rows need 32 runs of the trim search, 8 modulator decks of 15.6 us, 4 start-up transients of 8 us and 4 OTA1 loop runs with six 6 us transients each, all on the whole or most of the macro with the extracted trim core. One Newton iteration of the macro costs about 3 ms, almost all of it in device evaluation, and the clock generator's edges set about 230 time points a clock. The search and modulator benches were cut down without easing a corner or a sample (design note Run time of the trim bench), which brought a trim run from about 25 to about 10 CPU minutes. The CI run of commit ac4a25c shared the machine with other jobs for its first hour. After 75 minutes it had finished the loop benches and the modulator at tt, ss_cold and ss_hot, and was running `trim` and `trim_range`.
+`make test` does not fit in the 30 minutes aimed at. Each row is judged on transistors, and the rows need 32 runs of the trim search, 8 modulator decks of 15.6 us, 4 start-up transients of 8 us and 4 OTA1 loop runs with six 6 us transients each, all on the whole or most of the macro with the extracted trim core. One Newton iteration of the macro costs about 3 ms, almost all of it in device evaluation, and the clock generator's edges set about 230 time points a clock. The search and modulator benches were cut down without easing a corner or a sample (design note Run time of the trim bench), which brought a trim run from about 25 to about 10 CPU minutes. The CI run of commit ac4a25c shared the machine with other jobs for its first hour. After 90 minutes it had finished the loop benches and the modulator at every corner, and was running `trim` and `trim_range`.
 
 The times below are single runs, on a machine with a load of 8 to 14 on 8 cores, so they are a guide only.
 
 | Bench | Cores a run | Time | Run |
 |---|---|---|---|
 | `trim` | 1 | 9.6 min at tt (search 8.8 min, each trim core deck 14 s, latch deck 54 s) | commit 52586df, 4 runs at once |
-| `modulator` | 1, then 2 | 38 min at tt (search 9 min, DC decks 28 min); 59 to 63 min in CI at tt, ss_cold and ss_hot | commit 62317ed, and the CI run of commit ac4a25c |
+| `modulator` | 1, then 2 | 38 min at tt (search 9 min, DC decks 28 min); 59 to 63 min in CI at tt, ss_cold and ss_hot, about 90 min at ff_cold | commit 62317ed, and the CI run of commit ac4a25c |
 | `ota1_loop` | 1 | 20 min at tt, 12 to 15 min at the crossings | commit aa14211, and doc/crossings.md |
 | `ota2_loop` | 1 | 1.5 to 3 min | doc/crossings.md |
 | `startup` | 1 | 24 min at ff_cold, 15 to 21 min at the crossings | commit 5bffe58 |

@@ -46,7 +46,7 @@ Conditions: the corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.71 V, high resis
 
 | Parameter | Condition | Min | Typ | Max | Limit | View | Run |
 |---|---|---|---|---|---|---|---|
-| DC error at +-0.25 FS, 256-clock triangular average | tt, ss_cold, ss_hot | | 0.339 % FS | 0.472 % FS (ss_hot) | at most 1 % FS | transistors | 1, 4 |
+| DC error at +-0.25 FS, 256-clock triangular average | all four corners | 0.230 % FS (ss_cold) | 0.339 % FS | 0.472 % FS (ss_hot) | at most 1 % FS | transistors | 1, 4 |
 | Supply current, vdd and dvdd | tt, converting | | 1.924 mA | | at most 3.3 mA | transistors | 1 |
 | Latch current with `en` low | tt, 8 samples | 1.5 nA | | 1.9 nA | | schematic | 2 |
 | OTA1 unity-gain frequency with its integrator load | tt and ss_hot, codes 0, 64, 127 | 133.2 MHz (ss_hot) | 168.3 MHz | | at least 100 MHz | extracted | 3 |
@@ -68,12 +68,12 @@ Conditions: the corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.71 V, high resis
 1. `signoff sim signoff/abetrim.toml modulator --corner tt -j 2`, commit 62317ed.
 2. The `latch_threshold` testbench on the latch alone, commit 0182e0a (design note Latch power-down).
 3. The CI run of commit ac4a25c (`ota1_loop` at tt and ss_hot) and `signoff sim signoff/abetrim.toml ota2_loop --corner tt`, commit 0182e0a.
-4. The CI run of commit ac4a25c (`ota2_loop` at ss_cold and ff_cold, `modulator` at ss_cold and ss_hot).
+4. The CI run of commit ac4a25c (`ota2_loop` at ss_cold and ff_cold, `modulator` at ss_cold, ss_hot and ff_cold).
 5. `signoff sim signoff/abetrim.toml trim_range` with 30 samples at each corner, commit f243fe1.
 6. `signoff sim signoff/abetrim.toml trim` with 8 samples, commits 52586df (tt) and c358328 (the other corners). The terms are in the trim budget (`doc/trim_budget.md`).
 7. `signoff sim signoff/abetrim.toml startup --corner tt`, commit 5bffe58.
 
-Not met: at ff_cold, OTA1's output common mode settles 29.4 mV above vcm on the extracted core, beyond the 20 mV that the loop and start-up benches accept, so neither prints a figure there (design note OTA1 output common mode). The modulator at ff_cold, the OTA1 loop at ss_cold and the start-up at ss_cold and ss_hot have not given a figure on this state. `signoff/pending` lists every open row.
+Not met: at ff_cold, OTA1's output common mode settles 29.4 mV above vcm on the extracted core, beyond the 20 mV that the loop and start-up benches accept, so neither prints a figure there (design note OTA1 output common mode). The OTA1 loop at ss_cold and the start-up at ss_cold and ss_hot have not given a figure on this state. `signoff/pending` lists every open row.
 
 ## Curves
 
