@@ -19,10 +19,9 @@ vrst rstsrc 0 pwl(0 0 100n 0 100.5n {vsupply})
 rrst rstsrc rst_n 200
 
 * Tester: trim_en 30 clocks after en, result read 113 rising edges later.
-* The production procedure waits 100 clocks. The startup bench shows both
-* integrators settled within 1 us at every corner, and trim mode shorts OTA1's
-* outputs at each step, so the shorter wait saves run time without changing the
-* state that the search starts from.
+* The production procedure waits 100 clocks. Start-up takes about 1 us at tt,
+* trim mode shorts OTA1's outputs at each step, and at tt the 8 samples found
+* the same codes with either wait, so the shorter one saves run time.
 vtrim trimpulse 0 pwl(0 0 1.6u 0 1.6005u {vsupply} 7.25u {vsupply} 7.2505u 0)
 rtrim trimpulse trim_en 200
 vcapture capture 0 pwl(0 0 7.2255u 0 7.226u {vsupply})

@@ -25,7 +25,7 @@ The option bypass=1 saved another 18 % of the time. It also moved the operating 
 
 - The search deck now holds integrator 2 as its load only: the `sc2` leaf on OTA1's outputs, the clocks and the DAC lines, with OTA2's summing nodes and outputs held at common mode. Trim mode holds OTA1's summing nodes at vcmi, so integrator 2 reaches the search only through Cg into held nodes.
 - The residual at 27 C and 1.8 V is read in the deck of the trim core and bias (`trim_hold`) with the found code, at the tester's conditions, as the offset at the corner already was. In the run before the change, the search deck's own fixture and the trim core deck agreed within 3.4 uV on all 8 samples at tt. The search deck now stops once the tester has read the code.
-- trim_en rises 30 clocks after `en` instead of the production procedure's 100. The startup bench shows both integrators settled within 1 us at every corner, and trim mode shorts OTA1's outputs at every step, so the search starts from the same state. No bench simulates the full 100 clocks.
+- trim_en rises 30 clocks after `en` instead of the production procedure's 100. Start-up takes 0.97 us at tt, and trim mode shorts OTA1's outputs at every step. At ff_cold integrator 1 ends 27 mV from its common mode (design note OTA1 output common mode), so the start-up argument holds there only as far as the shorts reset OTA1's outputs. No bench simulates the full 100 clocks.
 - Every simulation of the macro configuration uses the KLU solver (`[spice] options`).
 
 ## Result
