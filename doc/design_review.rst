@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - With the summing nodes at mid-rail (0.855 V at ss_cold, 1.71 V), a pfet_01v8 pair needs about 1.2 V of Vsg, so its source would sit above the rail and both OTAs are cut off.
      - high
      - Summing nodes at vcmi = 0.4 V from a second divider tap; pfet_01v8_lvt pair in its own n-well; at least 0.25 V of tail headroom at ss_cold.
-     - ``ota1_loop`` and ``ota2_loop`` at ss_cold print ``tail_headroom_v``; rows ota1_pm and ota2_pm at ss_cold.
+     - ``ota2_loop`` at ss_cold prints ``tail_headroom_v`` (0.40 V); ``ota1_loop`` on the extracted core prints only the tail's source-drain voltage ``tail_vsd_v``, since its devices can't be probed; rows ota1_pm and ota2_pm at ss_cold.
    * - 2
      - The SC CMFB control node and the summing nodes touch only capacitors and gates, so the .ac operating point is singular and ngspice silently falls back to an arbitrary bias.
      - high
