@@ -6,7 +6,7 @@ CELLS := ota1 ota2 trim_ladder trim_mirror sc1 sc2 latch clockgen bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists logic layout layout-plot modulator clock-timing resistor-tc plots test unit-test signoff pending schematics flow clean trim-record crossings
+.PHONY: all build netlists logic layout layout-plot modulator clock-timing resistor-tc plots test unit-test signoff pending schematics flow clean trim-record crossings model-dc
 
 all: build modulator
 
@@ -72,6 +72,7 @@ unit-test:
 	tclsh tests/test_levels.tcl
 	tclsh tests/test_spectrum.tcl
 	tclsh tests/test_model.tcl
+	tclsh tests/test_model_figures.tcl
 
 # Run every configuration whole; only SIGNOFF PASS is signed off
 signoff: build
@@ -95,6 +96,10 @@ flow:
 GENERATED := clockgen latch sc1 sc2 ota1 ota2 trim_ladder trim_mirror bias
 schematics:
 	@for cell in $(GENERATED); do tclsh xschem/gen/$$cell.tcl xschem/$$cell.sch; done
+
+# Compare the model's DC transfer with the transistors at tt (not in CI)
+model-dc: build
+	tclsh scripts/model_dc_record.tcl
 
 # Record the trimmed offset of 30 mismatch samples at every corner (not in CI)
 trim-record: build

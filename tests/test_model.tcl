@@ -10,7 +10,7 @@ set work [makeDirectory model-out]
 # Compile the model and its testbench once
 puts "model: compiling"
 set image [file join $work model.vvp]
-exec iverilog -g2012 -o $image [file join $root model abetrim_model.sv] [file join $root model abetrim_model_tb.sv]
+exec iverilog -g2012 -o $image [file join $root model abetrim.sv] [file join $root model abetrim_model_tb.sv]
 
 # Run the model and return its bitstream
 proc run {args} {

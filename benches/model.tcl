@@ -1,0 +1,60 @@
+#!/usr/bin/env tclsh
+# Abetrim model with parameters from the transistors
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts model_bench.tcl]
+
+# OTA1 is held at mid code; the offset there is that of the trim core
+set code 64
+set samples 16384
+set tone 67
+set amplitude 0.5
+set osr 32
+
+proc give_up {message} {
+    puts stderr "model bench cannot run: $message"
+    exit 1
+}
+
+if {[catch {levels::environment $root} found]} {
+    give_up $found
+}
+set work [lindex $found 0]
+if {[catch {levels::write $root $env(SIGNOFF_NETLIST) [file join $work levels.spice] {}} message]} {
+    give_up $message
+}
+
+# Simulate the blocks at this corner
+set header [decks::read_file $env(SIGNOFF_HEADER)]
+if {[catch {
+    modelbench::parameters $work $header $env(SIGNOFF_NETLIST) [file join $work levels.spice] \
+        $code $env(SIGNOFF_TEMP) $env(SIGNOFF_VDD)
+} parameters]} {
+    give_up $parameters
+}
+set lines {}
+dict for {name value} $parameters {
+    lappend lines [format "%s %.9g" $name $value]
+}
+decks::write_file [file join $work parameters.txt] "[join $lines \n]\n"
+puts "model parameters (parameters.txt):"
+puts [join $lines \n]
+
+# Run a -6 dBFS tone with the thermal noise, then without it
+if {[catch {
+    set image [modelbench::compile $work]
+    set noisy [modelbench::run_model $work $image tone $parameters \
+        +samples=$samples +tone=$tone +amplitude=$amplitude +seed=1]
+    set quiet [modelbench::run_model $work $image tone_noiseless [dict replace $parameters noise1 0.0] \
+        +samples=$samples +tone=$tone +amplitude=$amplitude +seed=1]
+    set sndr [dict get [spectrum::sndr $noisy $osr $tone] sndr_db]
+    set sndrQuiet [dict get [spectrum::sndr $quiet $osr $tone] sndr_db]
+} message]} {
+    give_up $message
+}
+
+puts "The thermal noise is a .noise estimate: kT/C of Cs1 and OTA1's output noise in its integrating phase."
+puts "The latch noise is not estimated and is set to zero."
+puts [format "input_noise_uv = %.4g" [expr {1e6 * [dict get $parameters noise1]}]]
+puts [format "sndr_noiseless_db = %.4f" $sndrQuiet]
+puts [format "sndr_db = %.4f" $sndr]

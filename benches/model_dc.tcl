@@ -1,0 +1,98 @@
+#!/usr/bin/env tclsh
+# Abetrim DC transfer of the transistors against the model
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts model_bench.tcl]
+source [file join $root scripts dc_error.tcl]
+
+set inputs {minus_half -0.5 minus_quarter -0.25 zero 0.0 plus_quarter 0.25 plus_half 0.5}
+set settleClocks 32
+set averageClocks 256
+
+proc give_up {message} {
+    puts stderr "model_dc bench cannot run: $message"
+    exit 1
+}
+
+if {[catch {levels::environment $root} found]} {
+    give_up $found
+}
+lassign $found work image
+foreach {name skip} {levels.spice {} search_levels.spice {integrator2.spice}} {
+    if {[catch {levels::write $root $env(SIGNOFF_NETLIST) [file join $work $name] $skip} message]} {
+        give_up $message
+    }
+}
+
+# Search on the tester at 27 C and 1.8 V, on this corner's nominal die
+set header [decks::read_file $env(SIGNOFF_HEADER)]
+if {[catch {
+    set testerHeader [trimfig::header_at $header 27 1.8]
+    set body [decks::read_file [file join $root benches trim_search.sp]]
+    decks::write $work search [decks::compose $body $testerHeader $env(SIGNOFF_NETLIST) \
+        [file join $work search_levels.spice] {}] $image
+    set log [dict get [decks::run $work search] search]
+    set code [trimfig::code_value [trimfig::figure $log trim_code]]
+    if {[trimfig::figure $log done_read] < 0.5} {
+        error "trim_done was low when the tester read the code"
+    }
+} message]} {
+    give_up "search: $message"
+}
+puts "search found code $code"
+
+# Convert each input on the transistors with the code on the static pins
+set params {}
+set bit 0
+foreach value [trimfig::code_bits $code] {
+    lappend params ".param code_b[incr bit]=$value"
+}
+set body [decks::read_file [file join $root benches modulator.sp]]
+foreach {name input} $inputs {
+    decks::write $work $name [decks::compose $body $header $env(SIGNOFF_NETLIST) \
+        [file join $work levels.spice] [list {*}$params ".param dc_input=$input"]] $image
+}
+if {[catch {decks::run $work [dict keys $inputs]} message]} {
+    give_up $message
+}
+
+# Model parameters at this corner with the same code
+if {[catch {
+    modelbench::parameters $work $header $env(SIGNOFF_NETLIST) [file join $work levels.spice] \
+        $code $env(SIGNOFF_TEMP) $env(SIGNOFF_VDD)
+} parameters]} {
+    give_up $parameters
+}
+set lines {}
+dict for {name value} $parameters {
+    lappend lines [format "%s %.9g" $name $value]
+}
+decks::write_file [file join $work parameters.txt] "[join $lines \n]\n"
+puts "model parameters (parameters.txt):"
+puts [join $lines \n]
+
+# The model converts each input for as many clocks, from reset, with the thermal noise
+set worst -1.0
+if {[catch {
+    set model [modelbench::compile $work]
+    foreach {name input} $inputs {
+        set figures [dcerror::measure [file join $work $name bitstream.txt] $settleClocks $averageClocks]
+        if {[llength [dict keys $figures window*_average_fs]] != 1} {
+            error "$name: the bitstream holds [llength [dict keys $figures window*_average_fs]] record windows, not 1"
+        }
+        set transistors [dict get $figures window1_average_fs]
+        set record [modelbench::run_model $work $model $name $parameters +samples=[expr {$settleClocks + $averageClocks}] \
+            +skip=0 +amplitude=0 +dc=$input +seed=1]
+        set average [dcerror::triangular_average [lrange $record $settleClocks end]]
+        set difference [expr {100.0 * abs($average - $transistors)}]
+        puts [format "%s_transistors_fs = %.6g" $name $transistors]
+        puts [format "%s_model_fs = %.6g" $name $average]
+        puts [format "%s_difference_pct = %.6g" $name $difference]
+        set worst [expr {max($worst, $difference)}]
+    }
+} message]} {
+    give_up $message
+}
+puts "The model's thermal noise is a .noise estimate."
+puts "trim_code = $code"
+puts [format "agreement_pct = %.6g" $worst]

@@ -1,0 +1,111 @@
+# ngspice decks of the command benches
+
+package require Tcl 8.6
+
+namespace eval decks {}
+
+proc decks::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc decks::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Put the header, the cell netlist, the levels and the parameters under the
+# deck's title; levels holds the hand-written levels, so the deck's own
+# includes of spice/ are dropped
+proc decks::compose {body header netlist levels params} {
+    set lines {}
+    foreach line [split $body \n] {
+        if {![regexp {^\.include\s+"?spice/} $line]} {
+            lappend lines $line
+        }
+    }
+    set includes [list ".include \"$netlist\""]
+    if {$levels ne ""} {
+        lappend includes ".include \"$levels\""
+    }
+    return [join [list [lindex $lines 0] $header {*}$includes {*}$params {*}[lrange $lines 1 end]] \n]
+}
+
+# Keep a deck's lines before its control block
+proc decks::circuit {body} {
+    set index [string first "\n.control" $body]
+    if {$index < 0} {
+        return -code error "the deck has no control block"
+    }
+    return [string range $body 0 $index]
+}
+
+# Fail on a line that voids a run
+proc decks::check_log {name log} {
+    foreach line [split $log \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\b|Timestep too small|Unable to open input file|simulation\(s\) aborted} $line]} {
+            return -code error "$name: [string trim $line]"
+        }
+    }
+}
+
+# Write a deck into its own folder, with the logic image linked beside it
+proc decks::write {work name text image} {
+    set folder [file join $work $name]
+    file mkdir $folder
+    if {$image ne ""} {
+        set link [file join $folder trim_search.vvp]
+        file delete $link
+        file link -symbolic $link $image
+    }
+    write_file [file join $folder $name.sp] $text
+    return $folder
+}
+
+# Run decks at once, each in its own folder, echo every log under its name,
+# and return the logs; any failure ends with an error naming all of them
+proc decks::run {work names} {
+    set here [pwd]
+    set runs {}
+    foreach name $names {
+        cd [file join $work $name]
+        puts "== ngspice $name"
+        if {[catch {open |[list ngspice -b -o $name.log $name.sp >& $name.out] w} channel]} {
+            cd $here
+            return -code error "ngspice $name did not start: $channel"
+        }
+        lappend runs $name $channel
+    }
+    cd $here
+
+    set failed {}
+    foreach {name channel} $runs {
+        if {[catch {close $channel} message]} {
+            lappend failed "ngspice $name failed: $message"
+        }
+    }
+
+    set logs [dict create]
+    foreach name $names {
+        set path [file join $work $name $name.log]
+        if {![file exists $path]} {
+            lappend failed "$name: no log"
+            continue
+        }
+        set log [read_file $path]
+        foreach line [split $log \n] {
+            puts "$name| $line"
+        }
+        if {[catch {check_log $name $log} message]} {
+            lappend failed $message
+        }
+        dict set logs $name $log
+    }
+    if {[llength $failed]} {
+        return -code error [join $failed "; "]
+    }
+    return $logs
+}

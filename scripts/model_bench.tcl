@@ -1,0 +1,215 @@
+# Model parameters from the transistors, and runs of the model
+
+package require Tcl 8.6
+
+namespace eval modelbench {
+    # Both OTAs settle in their loop fixture for as long as the loop benches let them
+    variable settle 6.0
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+foreach file {decks levels trim_figures model_figures spectrum} {
+    source [file join $modelbench::root scripts $file.tcl]
+}
+
+# Control block for an OTA in its loop fixture, parked in the integrating
+# phase: settle, hold, loop gain, charge packets each way, then .noise.
+# packet is the charge per side in C; select holds the lines that set the
+# phase and the code.
+proc modelbench::loop_control {cmfb packet select} {
+    variable settle
+    set from [format %.3f [expr {$settle - 0.05}]]
+    set current [format %.6g [expr {$packet / 1e-9}]]
+    set back [format %.6g [expr {-2.0 * $packet / 1e-9}]]
+    set zeros "0 0 20n 0 20.2n 0 21n 0 21.2n 0 170n 0 170.2n 0 171n 0 171.2n 0"
+    set packets "0 0 20n 0 20.2n $current 21n $current 21.2n 0 170n 0 170.2n $back 171n $back 171.2n 0"
+    return [string map [list @CMFB@ $cmfb @SELECT@ [join $select \n] @SETTLE@ $settle @FROM@ $from \
+            @ZEROS@ $zeros @PACKETS@ $packets] {
+* charge packets into the summing nodes, set for the packet run only
+istepp 0 injp pwl(@ZEROS@)
+istepn injn 0 pwl(@ZEROS@)
+
+.control
+set num_threads=1
+save outp outn vcm vdd dvdd @CMFB@ sump sumn inp inn
++ vinjp#branch vinjn#branch vsensep#branch vsensen#branch
+
+* integrating phase and code
+setplot const
+let dvdd_level = 0
+let dvdd_low = 0
+@SELECT@
+
+* settle the CMFB and summing nodes with the clocks running
+alter rhold = 1e12
+alter lfbp = 1e-9
+alter lfbn = 1e-9
+tran 0.5n @SETTLE@u
+meas tran cmfb_settled avg @CMFB@ from=@FROM@u to=@SETTLE@u
+let const.dvdd_level[0] = v(dvdd)[length(time)-1]
+let const.dvdd_low[0] = -v(dvdd)[length(time)-1]
+
+* hold the settled nodes, park the CMFB clocks, open the DC return
+alter vhold dc = $&cmfb_settled
+alter rhold = 1
+alter lfbp = 1e9
+alter lfbn = 1e9
+alter vc2hold dc = $&const.dvdd_level
+alter vc2bhold dc = $&const.dvdd_low
+alter venhold dc = $&const.dvdd_level
+op
+let cm_error_v = (v(outp) + v(outn))/2 - v(vcm)
+let input_v = v(inp) - v(inn)
+print cm_error_v input_v
+
+* differential loop gain by voltage and current injection
+alter vinjp ac = 0.5
+alter vinjn ac = -0.5
+ac dec 20 1e3 1e10
+set voltage_plot = $curplot
+alter vinjp ac = 0
+alter vinjn ac = 0
+alter iinjp ac = 0.5
+alter iinjn ac = -0.5
+ac dec 20 1e3 1e10
+let tv = -({$voltage_plot}.v(sump) - {$voltage_plot}.v(sumn))/({$voltage_plot}.v(inp) - {$voltage_plot}.v(inn))
+let ti = (i(vinjp) - i(vinjn))/(i(vsensep) - i(vsensen))
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_db = db(loop)
+meas ac ugf when loop_db=0 fall=1
+meas ac loop_dc_db find loop_db at=1e3
+alter iinjp ac = 0
+alter iinjn ac = 0
+
+* charge packets from the held point, with the clock sources stopped
+alter @vc1[pulse] = [ 0 0 1n 0.5n 0.5n 22n 50n ]
+alter @vc2[pulse] = [ 0 0 26n 0.5n 0.5n 22n 50n ]
+alter @vc1b[pulse] = [ $&const.dvdd_level $&const.dvdd_level 1n 0.5n 0.5n 22n 50n ]
+alter @vc2b[pulse] = [ $&const.dvdd_level $&const.dvdd_level 26n 0.5n 0.5n 22n 50n ]
+alter @istepp[pwl] = [ @PACKETS@ ]
+alter @istepn[pwl] = [ @PACKETS@ ]
+tran 0.05n 320n
+let vout = v(outp) - v(outn)
+let slope = deriv(vout)
+meas tran rise_rate max slope from=21.5n to=160n
+meas tran fall_rate min slope from=171.5n to=310n
+meas tran high_level find vout at=160n
+meas tran low_level find vout at=310n
+
+* output noise of the integrating phase; .noise needs the sparse solver
+option sparse
+delete all
+alter vinjp ac = 1
+noise v(outp,outn) vinjp dec 20 1e3 1e10
+setplot
+print onoise_total
+.endc
+.end
+}]
+}
+
+# Code as the seven selector alters of the OTA1 fixture
+proc modelbench::code_alters {code} {
+    set lines {}
+    set bit 0
+    foreach value [trimfig::code_bits $code] {
+        lappend lines "alter vsel[incr bit] dc = $value"
+    }
+    return $lines
+}
+
+# Simulate the blocks at the header's corner and return the model's
+# parameters. OTA1 is held at the given code, and its offset there comes
+# from the trim core fixture.
+proc modelbench::parameters {work header netlist levels code temp vdd} {
+    variable root
+    set text [decks::read_file $netlist]
+
+    # Capacitors of both integrators, positive side
+    set groups [modelfig::capacitor_groups [trimfig::subckt_lines $text sc1] \
+        {cs1 {^xcsp\d*$} ci1 {^xcip\d*$} cg {^xcgp$}}]
+    dict for {name sizes} [modelfig::capacitor_groups [trimfig::subckt_lines $text sc2] \
+            {cs2 {^xcsp\d*$} ci2 {^xcip\d*$} cd2 {^xcdp$}}] {
+        dict set groups $name $sizes
+    }
+    set body [modelfig::capacitance_deck $groups]
+    decks::write $work capacitors [decks::compose $body $header $netlist "" {}] ""
+
+    # A drawn trim core is flat, so its inner nets carry the instance path with _
+    set select [list "alter vphase1 dc = 0" {*}[code_alters $code]]
+    set body "[decks::circuit [decks::read_file [file join $root benches ota1_loop.sp]]][loop_control xcore.xota.cmfb 4e-12 $select]"
+    if {"ota1" ni [levels::subckt_names $text]} {
+        set body [string map {xcore.xota. xcore.xota_} $body]
+    }
+    decks::write $work ota1 [decks::compose $body $header $netlist $levels {}] ""
+
+    set select {"alter vphase1 dc = 0" "alter rpullon = 1e12"}
+    set body "[decks::circuit [decks::read_file [file join $root benches ota2_loop.sp]]][loop_control xota.cmfb 1e-12 $select]"
+    decks::write $work ota2 [decks::compose $body $header $netlist $levels {}] ""
+
+    set body [decks::read_file [file join $root benches latch_threshold.sp]]
+    decks::write $work latch [decks::compose $body $header $netlist $levels {}] ""
+
+    set params {}
+    set bit 0
+    foreach value [trimfig::code_bits $code] {
+        lappend params ".param code_b[incr bit]=$value"
+    }
+    set body [decks::read_file [file join $root benches trim_hold.sp]]
+    decks::write $work hold [decks::compose $body $header $netlist $levels $params] ""
+
+    set logs [decks::run $work {capacitors ota1 ota2 latch hold}]
+
+    # Read the figures of each deck
+    set parameters [dict create]
+    set log [dict get $logs capacitors]
+    foreach name {cs1 ci1 cg cs2 ci2 cd2} {
+        dict set parameters $name [trimfig::figure $log cap_$name]
+    }
+    dict with parameters {
+        set loads [dict create 1 [list $ci1 [expr {$cs1 + $cg}]] 2 [list $ci2 [expr {$cs2 + $cd2}]]]
+    }
+    foreach stage {1 2} {
+        set log [dict get $logs ota$stage]
+        set error [trimfig::figure $log cm_error_v]
+        if {abs($error) > 0.02} {
+            return -code error "ota$stage: output common mode at the operating point is $error V from vcm"
+        }
+        lassign [dict get $loads $stage] integrating others
+        dict set parameters gain$stage [modelfig::ota_gain [trimfig::figure $log loop_dc_db] $integrating $others]
+        dict set parameters tau$stage [modelfig::time_constant [trimfig::figure $log ugf]]
+        dict set parameters slew$stage [expr {min([trimfig::figure $log rise_rate], -[trimfig::figure $log fall_rate])}]
+        dict set parameters swing$stage [expr {min([trimfig::figure $log high_level], -[trimfig::figure $log low_level])}]
+        dict set noise ota$stage [trimfig::figure $log onoise_total]
+    }
+    dict set parameters vos1 [expr {[trimfig::figure [dict get $logs hold] ota_offset_mv] / 1000.0}]
+    dict set parameters vos2 [expr {-[trimfig::figure [dict get $logs ota2] input_v]}]
+    set log [dict get $logs latch]
+    dict set parameters latch_vos [expr {[trimfig::figure $log latch_threshold_mv] / 1000.0}]
+    dict set parameters latch_hyst [expr {[trimfig::figure $log latch_hysteresis_mv] / 1000.0}]
+    dict set parameters vref $vdd
+    dict with parameters {
+        dict set parameters noise1 [modelfig::input_noise $cs1 $ci1 $cg [dict get $noise ota1] $temp]
+    }
+    dict set parameters noise_latch 0.0
+    return $parameters
+}
+
+# Compile the model and its testbench into the work folder
+proc modelbench::compile {work} {
+    variable root
+    set image [file join $work model.vvp]
+    puts "== iverilog model"
+    exec iverilog -g2012 -o $image [file join $root model abetrim.sv] [file join $root model abetrim_model_tb.sv]
+    return $image
+}
+
+# Run the model with its parameters and return the bitstream as +-1 values
+proc modelbench::run_model {work image name parameters args} {
+    set out [file join $work $name.txt]
+    file delete $out
+    puts "== model $name"
+    set log [exec vvp -n $image +out=$out {*}[modelfig::plusargs $parameters] {*}$args]
+    puts $log
+    return [spectrum::read_record $out]
+}

@@ -1,0 +1,106 @@
+# Model parameters from transistor runs
+
+package require Tcl 8.6
+
+namespace eval modelfig {
+    variable boltzmann 1.380649e-23
+}
+
+proc modelfig::fail {message} {
+    return -code error $message
+}
+
+# Return the capacitors of one subcircuit, grouped by instance name, each
+# group as a list of {W L} pairs. groups is a dict of name and pattern.
+proc modelfig::capacitor_groups {lines groups} {
+    set result [dict create]
+    dict for {name pattern} $groups {
+        dict set result $name {}
+    }
+    foreach line $lines {
+        if {![regexp -nocase {^(x\S+)\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$} $line -> instance params]} {
+            continue
+        }
+        dict for {name pattern} $groups {
+            if {![regexp -nocase $pattern $instance]} {
+                continue
+            }
+            if {![regexp -nocase {\mW\s*=\s*([0-9.eE+-]+)} $params -> width] ||
+                ![regexp -nocase {\mL\s*=\s*([0-9.eE+-]+)} $params -> length]} {
+                fail "capacitor $instance has no W or L"
+            }
+            dict lappend result $name [list $width $length]
+        }
+    }
+    dict for {name sizes} $result {
+        if {[llength $sizes] == 0} {
+            fail "no capacitor matches group $name"
+        }
+    }
+    return $result
+}
+
+# Write an AC deck that prints each group's capacitance in F as cap_<name>
+proc modelfig::capacitance_deck {groups} {
+    set body "Abetrim model capacitors\n"
+    set index 0
+    dict for {name sizes} $groups {
+        foreach size $sizes {
+            lassign $size width length
+            append body "xc[incr index] top_$name 0 sky130_fd_pr__cap_mim_m3_1 W=$width L=$length MF=1\n"
+        }
+        append body "v$name top_$name 0 dc 0 ac 1\n"
+    }
+    append body ".control\nset num_threads=1\nac lin 1 1meg 1meg\n"
+    dict for {name sizes} $groups {
+        append body "let cap_$name = -imag(i(v$name)) / (2 * pi * 1e6)\nprint cap_$name\n"
+    }
+    append body ".endc\n.end\n"
+    return $body
+}
+
+# OTA gain from the loop gain at low frequency in the integrating phase,
+# with the integrating capacitor as feedback and the others at the input
+proc modelfig::ota_gain {loop_db integrating others} {
+    if {$integrating <= 0 || $others < 0} {
+        fail "capacitors must be positive"
+    }
+    return [expr {pow(10.0, $loop_db / 20.0) * ($integrating + $others) / $integrating}]
+}
+
+# Closed-loop time constant from the loop's unity-gain frequency
+proc modelfig::time_constant {ugf} {
+    if {$ugf <= 0} {
+        fail "unity-gain frequency $ugf is not positive"
+    }
+    return [expr {1.0 / (2.0 * acos(-1.0) * $ugf)}]
+}
+
+# Input-referred differential noise per clock, V rms. The sampling phase
+# leaves kT/C on both sampling capacitors. In the integrating phase the
+# charge left on Ci is (Cs + Cg) times the OTA's input noise, and the
+# output carries that noise times (Cs + Cg + Ci)/Ci, so the output noise
+# from .noise (V rms) is taken back by Ci (Cs + Cg) / ((Cs + Cg + Ci) Cs).
+proc modelfig::input_noise {sampling integrating resonator output_rms temp} {
+    variable boltzmann
+    if {$sampling <= 0 || $integrating <= 0 || $resonator < 0 || $output_rms < 0} {
+        fail "noise inputs must be positive"
+    }
+    set kelvin [expr {$temp + 273.15}]
+    set ktc [expr {2.0 * $boltzmann * $kelvin / $sampling}]
+    set input [expr {$sampling + $resonator}]
+    set referral [expr {$integrating * $input / (($input + $integrating) * $sampling)}]
+    return [expr {sqrt($ktc + pow($output_rms * $referral, 2))}]
+}
+
+# Write model parameters as plusargs, one per line
+proc modelfig::plusargs {parameters} {
+    set args {}
+    dict for {name value} $parameters {
+        if {![string is double -strict $value]} {
+            fail "parameter $name is not a number: $value"
+        }
+        lappend args "+$name=[format %.9g $value]"
+    }
+    return $args
+}

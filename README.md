@@ -106,7 +106,7 @@ Each transient starts with `en` low and runs the production sequence of the macr
 | `layout/` | `trimcore.tcl`, the Magic script that draws the trim core (`make layout` writes it to `build/layout/`) |
 | `spice/` | Hand-written levels: `trimcore`, `integrator1`, `integrator2`, the macro `abetrim`, and the co-simulation wrapper of the logic |
 | `rtl/` | `trim_search.sv`, the trim search |
-| `model/` | `abetrim_model.sv`, the real-number model of the modulator, and its testbench, which writes the bitstream of a coherent tone or a DC input |
+| `model/` | `abetrim.sv`, the real-number model of the modulator, and its testbench, which writes the bitstream of a coherent tone or a DC input |
 | `benches/` | ngspice testbenches, run by `signoff` |
 | `scripts/` | Measurement code (the bitstream's triangular average, the trim bench figures, the output spectrum and SNDR) and the writer of the macro levels for command benches |
 | `tests/` | Unit tests, the logic testbench, test cases and planted faults |
