@@ -47,10 +47,13 @@ layout-plot: doc/trimcore_layout.png
 doc/trimcore_layout.png: build/layout/trimcore.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@
 
-# Draw the datasheet's trimmed-offset plot from trim runs (TRIM_RUNS: spec folders of signoff sim)
+# Draw the datasheet's plots from bench runs (TRIM_RUNS: spec folders of signoff sim;
+# MODEL_RUN: a model run at ss_hot)
 TRIM_RUNS ?= build/signoff/abetrim.sim.trim/spec
+MODEL_RUN ?= build/signoff/abetrim.sim.model/spec/model/ss_hot
 plots:
 	tclsh scripts/plot_trim.tcl doc/plots/trimmed_offset.png $(TRIM_RUNS)
+	tclsh scripts/plot_spectrum.tcl doc/plots/model_spectrum.png $(MODEL_RUN)/tone.txt "Model at ss_hot, -6 dBFS tone at 81.8 kHz, 16384 clocks"
 
 # Run the whole modulator at the typical corner
 modulator: build

@@ -47,10 +47,10 @@ ccm2 cm2f 0 1p
 .control
 set num_threads=1
 save v(xdut.xbias.gb) v(cm1f) v(cm2f) v(xdut.vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
-tran 1n 8u
+tran 1n 6.5u
 
 * start of the constant-gm core: its mirror gate within 5 % of its final value
-meas tran core_gate find v(xdut.xbias.gb) at=8u
+meas tran core_gate find v(xdut.xbias.gb) at=6.5u
 let core_band = 0.95 * core_gate
 meas tran t0 when v(xdut.xbias.gb)=core_band rise=1
 let core_start_us = (t0 - 100n) * 1e6
@@ -61,8 +61,8 @@ else
 end
 
 * time after en of the last entry into a 20 mV band
-meas tran cm1_end find v(cm1f) at=8u
-meas tran cm2_end find v(cm2f) at=8u
+meas tran cm1_end find v(cm1f) at=6.5u
+meas tran cm2_end find v(cm2f) at=6.5u
 meas tran t1 when v(cm1f)=0.02 fall=last
 meas tran t2 when v(cm2f)=0.02 fall=last
 let settle_us = (t1 - 100n) * 1e6
@@ -70,7 +70,7 @@ if t2 > t1
   let settle_us = (t2 - 100n) * 1e6
 end
 if cm1_end > 0.02 | cm2_end > 0.02
-  echo "Error: an integrator is still off its common mode at 8 us"
+  echo "Error: an integrator is still off its common mode at 6.5 us"
 else
   print settle_us
 end

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each row gives the failing case they showed, its severity, the fix taken into the plan and the test or run in this project that covers it. Rows 10 to 12 come from a second reading of the plan. Rows 13 to 16 come from a review of the trim held over temperature, and rows 17 to 23 from a review of the constant-gm bias that answers it, by a reviewer who had only the specification and the changed plan.
+The plan was reviewed before design work by reviewers who had no part in it. Each row gives the failing case they showed, its severity, the fix taken into the plan and the test or run in this project that covers it. Rows 10 to 12 come from a second reading of the plan. Rows 13 to 16 come from a review of the trim held over temperature, rows 17 to 23 from a review of the constant-gm bias that answers it, by a reviewer who had only the specification and the changed plan, and row 24 from the second reading of the plan for model_dc.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The SC CMFB control node and the summing nodes touch only capacitors and gates, so the .ac operating point is singular and ngspice silently falls back to an arbitrary bias.
      - high
      - A clocked transient settles those nodes, .ac holds each at its settled value through a fixture inductor, and the run fails with an ``Error:`` line when the output common mode is more than 20 mV from vcm.
-     - ``ota1_loop`` and ``ota2_loop``; the model's .noise run when it is built.
+     - ``ota1_loop`` and ``ota2_loop``; the OTA decks of the ``model`` bench, whose operating point, loop gain and .noise are taken the same way.
    * - 3
      - In phase 1 OTA1 holds through Ci1 while driving Cs2, with a higher feedback factor (0.87 against 0.71), so crossover is about 30 % higher and 60 degrees becomes about 53 degrees.
      - medium
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The planned loop without a resonator gives 54.8 to 55.1 dB at -6 dBFS and OSR 32, leaving 1 dB for every circuit error and no way to the 57 dB stretch row.
      - medium
      - A resonator branch g = 0.0064 from OTA2's output into integrator 1 (58.3 to 58.8 dB) and an SNDR budget split into quantization, thermal and circuit parts.
-     - The ``model`` bench (not built yet, listed in ``signoff/pending``).
+     - The ``model`` bench at ss_hot, rows model_sndr and model_sndr_stretch, which prints the SNDR with and without the thermal noise of its .noise estimate.
    * - 8
      - With ordinary 10 um2 devices the NMOS sinks and PMOS sources add 2.3 and 1.9 mV to the pair's 2.4 mV, so the range covers 4.9 sigma instead of 6.
      - medium
@@ -116,7 +116,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The trim figure adds only OTA1's unity-gain offset and the latch share, so OTA2's offset, charge injection and the mode difference (0.25 mV in the budget) are not measured.
      - medium
      - No fix in the trim bench. OTA2's offset reaches the input divided by integrator 1's gain, and the charge injection of the trim short is gone once trim_en falls; the whole-loop error is measured by ``modulator`` at +-0.25 FS.
-     - ``modulator`` (dc_error_pct at every corner); the real-number model's DC agreement when it is built.
+     - ``modulator`` (dc_error_pct at every corner); ``model_dc`` (``make model-dc``, outside CI) compares the model's DC transfer with the transistors at tt.
    * - 22
      - A 4 mV latch threshold for each of 8 samples is about 1.8 sigma, so a 3.5-sigma latch reaches about 7.8 mV and 0.2 mV at the input.
      - low
@@ -127,4 +127,8 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - low
      - vbl is pulled to vdd and the reference diode to ground while ``en`` is low (switches MOFF9 and MOFF1 in ``bias``).
      - ``startup`` starts from ``en`` low with every node reset.
-
+   * - 24
+     - model_dc's mid code 64 is no zero code: it sets about -0.11 A, 2.3 to 3.8 mV (0.13 to 0.21 % FS) against the 0.5 % FS row, while the model would hold only the residual.
+     - medium
+     - Both views hold the code that the search finds on the nominal die at tt, and the model takes OTA1's offset at that code from the trim core's deck.
+     - ``model_dc`` at tt (``make model-dc``, recorded in ``doc/model_dc.md``).

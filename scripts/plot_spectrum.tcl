@@ -33,7 +33,7 @@ puts "plot_spectrum: $n samples from $record"
 
 # Draw it with the signal band marked
 set band [expr {$clock / (2.0 * $osr) / 1e6}]
-set script [string map [list @DATA@ $data @OUTPUT@ $output @BAND@ $band @TITLE@ $title] {
+set script [string map [list @DATA@ $data @OUTPUT@ $output @BAND@ $band @TITLE@ [string map {_ \\_} $title]] {
 set terminal pngcairo size 640,360 font ",10"
 set output "@OUTPUT@"
 set title "@TITLE@"

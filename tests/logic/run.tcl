@@ -25,10 +25,10 @@ foreach tool {iverilog vvp} {
 }
 
 # Compile and run one bench, echo its output, and return its figure
-proc run_bench {work bench figure} {
+proc run_bench {work bench figure {models {}}} {
     set image [file join $work $bench.vvp]
     puts "compile $bench"
-    if {[catch {exec iverilog -g2012 -o $image rtl/trim_search.sv tests/logic/$bench.sv 2>@1} output]} {
+    if {[catch {exec iverilog -g2012 -o $image rtl/trim_search.sv {*}$models tests/logic/$bench.sv 2>@1} output]} {
         puts $output
         give_up "$bench does not compile"
     }
@@ -51,7 +51,7 @@ proc run_bench {work bench figure} {
     return $value
 }
 
-set failures [run_bench $work trim_search_tb failures]
+set failures [run_bench $work trim_search_tb failures model/trim_path.sv]
 set unknown [run_bench $work trim_search_reset_tb unknown_outputs]
 
 # Under signoff the figures are the verdict, so a counted failure still exits 0

@@ -45,10 +45,14 @@ module trim_search_tb;
   // Falling edges fall on multiples of the period
   always #(Period / 2) clk = ~clk;
 
-  // OTA and latch model
-  // The OTA output is its offset plus the ladder trim, in units of w7. The
-  // latch reads it on the strobe edge and holds the decision until the next.
+  // Trim path from the real-number model: OTA1 open loop with the ladder,
+  // read by the latch on the strobe edge. Offsets are given in units of w7.
   real offset_w7;
+  real offset_v;
+  real residual_v;
+  real ota_v;
+  logic latch_strobe = 1'b0;
+  logic latch_decision;
   int  force_bit;
   real force_margin_w7;
   bit  searching;
@@ -56,6 +60,15 @@ module trim_search_tb;
 
   int  forced_count[3][2];
   real forced_reach_w7[3][2];
+
+  abetrim_trim_path path (
+    .strobe(latch_strobe), .code(code), .sec8(sec8), .offset(offset_v),
+    .residual(residual_v), .vout(ota_v), .decision(latch_decision)
+  );
+
+  function automatic real volts_per_w7();
+    return path.reach * W7 / 100.0;
+  endfunction
 
   function automatic real ladder_trim(input logic [6:0] bits, input logic section8);
     real sum;
@@ -66,7 +79,7 @@ module trim_search_tb;
   endfunction
 
   function automatic real ota_output_w7();
-    return offset_w7 + ladder_trim(code, sec8) / W7;
+    return residual_v / volts_per_w7();
   endfunction
 
   always @(posedge clk) begin
@@ -81,8 +94,10 @@ module trim_search_tb;
     real out;
     bit  positive;
     int  sign;
-    out = ota_output_w7();
-    positive = out > 0.0;
+    latch_strobe = 1'b1;
+    #1 latch_strobe = 1'b0;
+    out = ota_v / (path.gain1 * volts_per_w7());
+    positive = latch_decision;
 
     // Flip a decision that lies inside the margin of the bit under test
     if (bit_number == force_bit && (out <= force_margin_w7 && out >= -force_margin_w7)) begin
@@ -92,7 +107,7 @@ module trim_search_tb;
       if ((out < 0.0 ? -out : out) > forced_reach_w7[bit_number - 1][sign])
         forced_reach_w7[bit_number - 1][sign] = out < 0.0 ? -out : out;
     end
-    #2 decision = positive;
+    #1 decision = positive;
   endtask
 
   // Reference pattern for bits 1 to 3
@@ -146,6 +161,7 @@ module trim_search_tb;
     int         in_range;
 
     offset_w7 = offset;
+    offset_v = offset * volts_per_w7();
     force_bit = forced_bit;
     force_margin_w7 = margin;
     failed = 0;
