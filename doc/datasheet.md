@@ -62,7 +62,9 @@ Conditions: the corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.71 V, high resis
 | Latch threshold | 8 samples at each corner | -1.75 mV | | 1.5 mV | | schematic | 6 |
 | Strobe to `bs` | 8 samples at each corner | 0.77 ns | | 1.51 ns (ss_hot) | | schematic | 6 |
 | Start-up, `en` to both integrators within 20 mV of common mode | tt | | 0.974 us | | at most 5 us | transistors | 7 |
-| Model SNDR at -6 dBFS | ss_hot | | | | at least 54 dB | model | not built |
+| Model SNDR at -6 dBFS, 16384 clocks, with thermal noise | ss_hot | | 58.41 dB | | at least 54 dB (57 dB stretch) | model | 8 |
+| Model SNDR without thermal noise | ss_hot | | 59.02 dB | | | model | 8 |
+| Input-referred thermal noise per clock, differential | ss_hot | | 222 uV rms | | | .noise estimate | 8 |
 | Model DC agreement with the transistors | tt | | | | at most 0.5 % FS | model | not built |
 
 1. `signoff sim signoff/abetrim.toml modulator --corner tt -j 2`, commit 62317ed.
@@ -72,6 +74,7 @@ Conditions: the corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.71 V, high resis
 5. `signoff sim signoff/abetrim.toml trim_range` with 30 samples at each corner, commit f243fe1.
 6. `signoff sim signoff/abetrim.toml trim` with 8 samples, commits 52586df (tt) and c358328 (the other corners). The terms are in the trim budget (`doc/trim_budget.md`).
 7. `signoff sim signoff/abetrim.toml startup --corner tt`, commit 5bffe58.
+8. `signoff sim signoff/abetrim.toml model --corner ss_hot`, commit de879fc. The model's parameters come from decks of the extracted trim core and the other schematics at ss_hot: OTA1's gain is 87 and its closed-loop time constant 1.19 ns, OTA2's 89 and 2.09 ns, and OTA1 is held at code 64. The thermal noise is kT/C of Cs1 and OTA1's integrated output noise from .noise, taken back to the input.
 
 Not met: at ff_cold, OTA1's output common mode settles 29.4 mV above vcm on the extracted core, beyond the 20 mV that the loop and start-up benches accept, so neither prints a figure there (design note OTA1 output common mode). The OTA1 loop at ss_cold and the start-up at ss_cold and ss_hot have not given a figure on this state. `signoff/pending` lists every open row.
 
@@ -80,6 +83,10 @@ Not met: at ff_cold, OTA1's output common mode settles 29.4 mV above vcm on the 
 Trimmed input offset of each mismatch sample at each corner, with the code found at 27 C and 1.8 V (run 6). `make plots TRIM_RUNS="..."` draws it from the spec folders of trim runs (`scripts/plot_trim.tcl`, gnuplot).
 
 ![Trimmed offset](plots/trimmed_offset.png)
+
+Output spectrum of the model at ss_hot with a -6 dBFS tone (run 8). `make plots MODEL_RUN=...` draws it from the model bench's run folder (`scripts/plot_spectrum.tcl`).
+
+![Model spectrum](plots/model_spectrum.png)
 
 ## Production trim
 
