@@ -25,20 +25,9 @@ if {[catch {levels::write $root $env(SIGNOFF_NETLIST) [file join $work levels.sp
 }
 
 # Simulate the blocks at this corner
-set header [decks::read_file $env(SIGNOFF_HEADER)]
-if {[catch {
-    modelbench::parameters $work $header $env(SIGNOFF_NETLIST) [file join $work levels.spice] \
-        $code $env(SIGNOFF_TEMP) $env(SIGNOFF_VDD)
-} parameters]} {
+if {[catch {modelbench::measure $work $code} parameters]} {
     give_up $parameters
 }
-set lines {}
-dict for {name value} $parameters {
-    lappend lines [format "%s %.9g" $name $value]
-}
-decks::write_file [file join $work parameters.txt] "[join $lines \n]\n"
-puts "model parameters (parameters.txt):"
-puts [join $lines \n]
 
 # Run a -6 dBFS tone with the thermal noise, then without it
 if {[catch {

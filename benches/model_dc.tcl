@@ -57,19 +57,9 @@ if {[catch {decks::run $work [dict keys $inputs]} message]} {
 }
 
 # Model parameters at this corner with the same code
-if {[catch {
-    modelbench::parameters $work $header $env(SIGNOFF_NETLIST) [file join $work levels.spice] \
-        $code $env(SIGNOFF_TEMP) $env(SIGNOFF_VDD)
-} parameters]} {
+if {[catch {modelbench::measure $work $code} parameters]} {
     give_up $parameters
 }
-set lines {}
-dict for {name value} $parameters {
-    lappend lines [format "%s %.9g" $name $value]
-}
-decks::write_file [file join $work parameters.txt] "[join $lines \n]\n"
-puts "model parameters (parameters.txt):"
-puts [join $lines \n]
 
 # The model converts each input for as many clocks, from reset, with the thermal noise
 set worst -1.0

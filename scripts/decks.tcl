@@ -2,20 +2,12 @@
 
 package require Tcl 8.6
 
+source [file join [file dirname [file normalize [info script]]] levels.tcl]
+
 namespace eval decks {}
 
-proc decks::read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc decks::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+interp alias {} decks::read_file {} levels::read_file
+interp alias {} decks::write_file {} levels::write_file
 
 # Put the header, the cell netlist, the levels and the parameters under the
 # deck's title; levels holds the hand-written levels, so the deck's own

@@ -8,7 +8,7 @@ namespace eval modelbench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-foreach file {decks levels trim_figures model_figures spectrum} {
+foreach file {decks trim_figures model_figures spectrum} {
     source [file join $modelbench::root scripts $file.tcl]
 }
 
@@ -212,4 +212,20 @@ proc modelbench::run_model {work image name parameters args} {
     set log [exec vvp -n $image +out=$out {*}[modelfig::plusargs $parameters] {*}$args]
     puts $log
     return [spectrum::read_record $out]
+}
+
+# Simulate the blocks, write the parameters to parameters.txt and print them
+proc modelbench::measure {work code} {
+    global env
+    set header [decks::read_file $env(SIGNOFF_HEADER)]
+    set parameters [parameters $work $header $env(SIGNOFF_NETLIST) [file join $work levels.spice] \
+        $code $env(SIGNOFF_TEMP) $env(SIGNOFF_VDD)]
+    set lines {}
+    dict for {name value} $parameters {
+        lappend lines [format "%s %.9g" $name $value]
+    }
+    decks::write_file [file join $work parameters.txt] "[join $lines \n]\n"
+    puts "model parameters (parameters.txt):"
+    puts [join $lines \n]
+    return $parameters
 }

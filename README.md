@@ -38,7 +38,8 @@ The trim core is simulated from its extracted layout (capacitance only) and ever
 | untrimmed_sigma (mV, 30 samples, stretch) | at most 3 | 2.74 | 2.92 | 2.77 | 2.73 | 4 |
 | trimmed_offset (mV, worst of 8 samples) | at most 1 | 0.358 | 0.372 | 0.476 | 0.284 | 5 |
 | startup (us) | at most 5 | 0.974 | | | not printed | 6 |
-| model_sndr, model_sndr_stretch, model_agreement | | | | | | not built |
+| model_sndr, model_sndr_stretch (dB, model) | at least 54, stretch 57 | | | 58.41 | | 9 |
+| model_agreement (% FS, model against transistors) | at most 0.5 | see 10 | | | | 10 |
 
 1. `signoff sim signoff/abetrim.toml modulator --corner tt -j 2` on commit 62317ed. On the nominal die the search sets code 58.
 2. The CI run of commit ac4a25c (`ota1_loop`). At ss_cold the run did not finish within the bench's 45 minutes on a machine loaded to 12 on 8 cores. At ff_cold OTA1's outputs settle 29.4 mV above vcm, beyond the 20 mV that the bench accepts at its operating point (design note OTA1 output common mode).
@@ -48,6 +49,8 @@ The trim core is simulated from its extracted layout (capacitance only) and ever
 6. `signoff sim signoff/abetrim.toml startup` at tt and ff_cold on commit 5bffe58. At ff_cold integrator 1's output common mode ends 26.9 mV from vcm, outside the bench's 20 mV band, for the reason given under run 2.
 7. The CI run of commit ac4a25c (`ota2_loop` at ss_cold and ff_cold), with the latch leaf as OTA2's load.
 8. The CI run of commit ac4a25c (`modulator` at ss_cold, ss_hot and ff_cold, 59 to 90 minutes each on a machine loaded to 12 on 8 cores). It gives the same figures as run 1 at tt (0.339 % FS, 1.924 mA), and code 58 at every corner.
+9. `signoff sim signoff/abetrim.toml model --corner ss_hot` on commit de879fc. The model's parameters come from decks of the extracted trim core and the other schematics at ss_hot. Without the thermal noise of the .noise estimate (222 uV rms a clock at the input) the model gives 59.02 dB.
+10. `make model-dc`, outside CI; its record is `doc/model_dc.md`.
 
 The goal range_sigmas (trim range over untrimmed sigma, at least 6) is 19.67 / 2.92 = 6.73. The drawn core alone (`signoff/trimcore.toml`) gives core_trim_range of 23.66, 27.87, 27.29 and 19.67 mV at the four corners (`signoff sim signoff/trimcore.toml trim_range` on commit 0e6ce28), and its reach at the corner differs from the reach at 27 C and 1.8 V in the same process by 0, -1.85, -1.64 and -0.18 % (`reach_tracking_pct`). The trim logic passed its Icarus bench with 0 failures in 4621 cases and no unknown output after reset, and the stock OpenROAD flow on sky130hd routed it with no violation, a worst setup slack of 12.053 ns and a worst hold slack of 0.219 ns (CI run of commit a150d3e; the logic has not changed since).
 
@@ -98,7 +101,7 @@ Each transient starts with `en` low and runs the production sequence of the macr
 | `latch_threshold` | The latch alone through real source impedances, with an up and down ramp of its input on each path and a 1 mV decision either side of the threshold, after a first stretch with `en` low. The `trim` bench runs it at each corner and sample, and the crossings configuration lists it as a bench | none of its own (prints latch_threshold_mv, latch_hysteresis_mv, trim_threshold_mv, latch_idd_ua, latch_off_ua, strobe_delay_ns) |
 | `model` | Short decks of the blocks at ss_hot give the real-number model its parameters: the capacitors of `sc1` and `sc2` from an AC deck of the simulated netlist, each OTA in its `ota1_loop` or `ota2_loop` fixture parked in the integrating phase (loop gain at 1 kHz, crossover, charge packets each way for slew and swing, and .noise of the output), the `latch_threshold` deck, and OTA1's offset at code 64 from the trim core's deck. The model then converts a -6 dBFS tone at bin 67 for 16384 clocks, once with the thermal noise of the .noise estimate and once without it, and the SNDR comes from a Hann-windowed FFT in Tcl | model_sndr, model_sndr_stretch |
 | `model_dc` | Outside CI (`make model-dc`, `sweeps/model_dc.toml`): the search of `trim` on the nominal die at tt, then five modulator decks at -0.5, -0.25, 0, +0.25 and +0.5 FS that run at the same time with the found code on the static pins, the parameter decks of `model` at that code, and the model at the same inputs. Both views take the 256-clock triangular average after 32 settling clocks | model_agreement |
-| `logic` | Icarus bench of the trim search with forced wrong decisions, and a reset test | logic_bench, logic_reset |
+| `logic` | Icarus bench of the trim search around the real-number trim path (OTA1 open loop with the ladder's section weights, and the latch in trim mode), with forced wrong decisions, and a reset test | logic_bench, logic_reset |
 | `flow` | Stock OpenROAD flow on sky130hd at slow and fast corners with 5 % derate | logic_routed, logic_setup_slack, logic_hold_slack |
 
 ## Layout of the project
@@ -109,7 +112,7 @@ Each transient starts with `en` low and runs the production sequence of the macr
 | `layout/` | `trimcore.tcl`, the Magic script that draws the trim core (`make layout` writes it to `build/layout/`) |
 | `spice/` | Hand-written levels: `trimcore`, `integrator1`, `integrator2`, the macro `abetrim`, and the co-simulation wrapper of the logic |
 | `rtl/` | `trim_search.sv`, the trim search |
-| `model/` | `abetrim.sv`, the real-number model of the modulator, and its testbench, which writes the bitstream of a coherent tone or a DC input |
+| `model/` | `abetrim.sv`, the real-number model of the modulator, its testbench, which writes the bitstream of a coherent tone or a DC input, and `trim_path.sv`, OTA1 open loop with the ladder and the latch, which drives the trim search's Icarus bench |
 | `benches/` | ngspice testbenches, run by `signoff` |
 | `scripts/` | Measurement code (the bitstream's triangular average, the trim bench figures, the output spectrum and SNDR, the model's parameters), the writer of the macro levels and the deck runner of the command benches, and the plot scripts |
 | `tests/` | Unit tests, the logic testbench, test cases and planted faults |
