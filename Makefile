@@ -92,7 +92,7 @@ flow:
 	tclsh flow/run.tcl
 
 # Retype the generated leaf schematics from their scripts
-GENERATED := clockgen latch sc1 sc2 ota1 ota2 trim_ladder trim_mirror bias
+GENERATED := ota1 ota2 trim_ladder trim_mirror bias
 schematics:
 	@for cell in $(GENERATED); do tclsh xschem/gen/$$cell.tcl xschem/$$cell.sch; done
 

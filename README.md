@@ -102,7 +102,7 @@ Each transient starts with `en` low and runs the production sequence of the macr
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf schematics, one block a file, and `gen/`, the Tcl scripts that typed them out (`make schematics` writes them again) |
+| `xschem/` | Leaf schematics, one block a file. `latch`, `clockgen`, `sc1` and `sc2` are edited in xschem, and `gen/` holds the Tcl scripts that type out the others (`make schematics` writes them again) |
 | `layout/` | `trimcore.tcl`, the Magic script that draws the trim core (`make layout` writes it to `build/layout/`) |
 | `spice/` | Hand-written levels: `trimcore`, `integrator1`, `integrator2`, the macro `abetrim`, and the co-simulation wrapper of the logic |
 | `rtl/` | `trim_search.sv`, the trim search |
