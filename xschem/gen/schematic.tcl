@@ -98,35 +98,6 @@ proc inverter {name in out wn wp supply ground {text ""}} {
     mos pfet_01v8 ${name}p $wp 0.15 1 $out $in $supply $supply
 }
 
-proc nand2 {name a b out wn wp supply ground {text ""}} {
-    mos nfet_01v8 ${name}na $wn 0.15 1 $out $a ${name}_x $ground $text
-    mos nfet_01v8 ${name}nb $wn 0.15 1 ${name}_x $b $ground $ground
-    mos pfet_01v8 ${name}pa $wp 0.15 1 $out $a $supply $supply
-    mos pfet_01v8 ${name}pb $wp 0.15 1 $out $b $supply $supply
-}
-
-proc nor2 {name a b out wn wp supply ground {text ""}} {
-    mos nfet_01v8 ${name}na $wn 0.15 1 $out $a $ground $ground $text
-    mos nfet_01v8 ${name}nb $wn 0.15 1 $out $b $ground $ground
-    mos pfet_01v8 ${name}pa $wp 0.15 1 ${name}_x $a $supply $supply
-    mos pfet_01v8 ${name}pb $wp 0.15 1 $out $b ${name}_x $supply
-}
-
-proc nor3 {name a b c out wn wp supply ground {text ""}} {
-    mos nfet_01v8 ${name}na $wn 0.15 1 $out $a $ground $ground $text
-    mos nfet_01v8 ${name}nb $wn 0.15 1 $out $b $ground $ground
-    mos nfet_01v8 ${name}nc $wn 0.15 1 $out $c $ground $ground
-    mos pfet_01v8 ${name}pa $wp 0.15 1 ${name}_x $a $supply $supply
-    mos pfet_01v8 ${name}pb $wp 0.15 1 ${name}_y $b ${name}_x $supply
-    mos pfet_01v8 ${name}pc $wp 0.15 1 $out $c ${name}_y $supply
-}
-
-# Transmission gate, control high closes it
-proc tgate {name a b on off wn wp supply ground {text ""}} {
-    mos nfet_01v8_lvt ${name}n $wn 0.15 1 $a $on $b $ground $text
-    mos pfet_01v8_lvt ${name}p $wp 0.35 1 $a $off $b $supply
-}
-
 # Write the file, pins first so that they set the port order
 proc write_schematic {path} {
     global sch
