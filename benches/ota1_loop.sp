@@ -77,8 +77,8 @@ rb6 b6x b6 100
 rb7 b7x b7 100
 rs8 dvdd s8 100
 
-xbias iref en vbp vbpc vbnc vbn vbl vcm vcmi vdd 0 bias
-xcore inp inn outp outn b1 b2 b3 b4 b5 b6 b7 s8 vcm vbp vbpc vbnc vbn vbl c1 c1b c2 c2b en vdd 0 trimcore
+xbias iref en vbp vbpc vbnc vbn vbn1 vbl vcm vcmi vdd 0 bias
+xcore inp inn outp outn b1 b2 b3 b4 b5 b6 b7 s8 vcm vbp vbpc vbnc vbn1 vbl c1 c1b c2 c2b en vdd 0 trimcore
 
 * loop break at the OTA inputs: series voltage and shunt current injection
 vinjp injp sump 0

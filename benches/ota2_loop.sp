@@ -52,7 +52,7 @@ vinput input 0 {vdd/2}
 rvinp input vinp 200
 rvinn input vinn 200
 
-xbias iref en vbp vbpc vbnc vbn vbl vcm vcmi vdd 0 bias
+xbias iref en vbp vbpc vbnc vbn vbn1 vbl vcm vcmi vdd 0 bias
 xota inp inn outp outn vcm vbp vbpc vbnc vbn c1 c1b c2 c2b en vdd 0 ota2
 
 * loop break at the OTA inputs: series voltage and shunt current injection

@@ -38,8 +38,8 @@ rs8 dvdd s8 100
 
 * Bias first and the core second, in the macro's order, so that the mismatch
 * draw of both equals the one in the search deck
-xbias iref en vbp vbpc vbnc vbn vbl vcm vcmi vdd 0 bias
-xcore inp inn outp outn b1 b2 b3 b4 b5 b6 b7 s8 vcm vbp vbpc vbnc vbn vbl c1 c1b c2 c2b en vdd 0 trimcore
+xbias iref en vbp vbpc vbnc vbn vbn1 vbl vcm vcmi vdd 0 bias
+xcore inp inn outp outn b1 b2 b3 b4 b5 b6 b7 s8 vcm vbp vbpc vbnc vbn1 vbl c1 c1b c2 c2b en vdd 0 trimcore
 
 * unity-gain fixture; each output returns to the opposite input shifted by vcm - vcmi
 einn inn 0 vol='v(outp)-v(vcm)+v(vcmi)'

@@ -9,9 +9,9 @@
 + r1 r2 r3 r4 r5 r6 r7 done vdd dvdd vss
 * Bias and the trim core come first, so that a deck holding only those two
 * draws the same mismatch sample
-xbias iref en vbp vbpc vbnc vbn vbl vcm vcmi vdd vss bias
+xbias iref en vbp vbpc vbnc vbn vbn1 vbl vcm vcmi vdd vss bias
 
-xint1 vinp vinn v1p v1n v2p v2n b1 b2 b3 b4 b5 b6 b7 s8 vcm vcmi vbp vbpc vbnc vbn vbl
+xint1 vinp vinn v1p v1n v2p v2n b1 b2 b3 b4 b5 b6 b7 s8 vcm vcmi vbp vbpc vbnc vbn1 vbl
 + bs decb mode short p1 p1b p1d p1db p2 p2b p2d p2db c1 c1b c2 c2b en vdd vss integrator1
 xint2 v1p v1n v2p v2n vcm vcmi vbp vbpc vbnc vbn
 + bs decb p1 p1b p1d p1db p2 p2b p2d p2db c1 c1b c2 c2b en vdd vss integrator2

@@ -30,8 +30,8 @@ rb6 0 b6 100
 rb7 0 b7 100
 rs8 dvdd s8 100
 
-xbias iref en vbp vbpc vbnc vbn vbl vcm vcmi vdd 0 bias
-xcore inp inn outp outn b1 b2 b3 b4 b5 b6 b7 s8 vcm vbp vbpc vbnc vbn vbl c1 c1b c2 c2b en vdd 0 trimcore
+xbias iref en vbp vbpc vbnc vbn vbn1 vbl vcm vcmi vdd 0 bias
+xcore inp inn outp outn b1 b2 b3 b4 b5 b6 b7 s8 vcm vbp vbpc vbnc vbn1 vbl c1 c1b c2 c2b en vdd 0 trimcore
 
 * unity-gain fixture of the trim range bench
 einn inn 0 vol='v(outp)-v(vcm)+v(vcmi)'
@@ -41,16 +41,16 @@ cloadn outn 0 250f
 
 .control
 set num_threads=1
-save outp outn vcm vbn xcore.xota.cmfb
+save outp outn vcm vbn1 xcore.xota.cmfb
 tran 0.5n 2u
 
 * average over the last whole clock
 let cm = (v(outp) + v(outn))/2 - v(vcm)
 meas tran cm_avg avg cm from=1.9u to=1.95u
 meas tran cmfb_avg avg v(xcore.xota.cmfb) from=1.9u to=1.95u
-meas tran vbn_avg avg v(vbn) from=1.9u to=1.95u
+meas tran vbn1_avg avg v(vbn1) from=1.9u to=1.95u
 let cm_offset_mv = 1000*cm_avg
-let cmfb_offset_mv = 1000*(cmfb_avg - vbn_avg)
+let cmfb_offset_mv = 1000*(cmfb_avg - vbn1_avg)
 echo "cm_offset_mv = $&cm_offset_mv"
 echo "cmfb_offset_mv = $&cmfb_offset_mv"
 .endc

@@ -30,8 +30,8 @@ rb6 0 b6 100
 rb7 0 b7 100
 rs8 dvdd s8 100
 
-xbias iref en vbp vbpc vbnc vbn vbl vcm vcmi vdd 0 bias
-xcore inp inn outp outn b1 b2 b3 b4 b5 b6 b7 s8 vcm vbp vbpc vbnc vbn vbl c1 c1b c2 c2b en vdd 0 trimcore
+xbias iref en vbp vbpc vbnc vbn vbn1 vbl vcm vcmi vdd 0 bias
+xcore inp inn outp outn b1 b2 b3 b4 b5 b6 b7 s8 vcm vbp vbpc vbnc vbn1 vbl c1 c1b c2 c2b en vdd 0 trimcore
 
 * unity-gain fixture of the trim range bench
 einn inn 0 vol='v(outp)-v(vcm)+v(vcmi)'
@@ -41,23 +41,23 @@ cloadn outn 0 250f
 
 .control
 set num_threads=1
-save outp outn vcm vbn xcore.xota.cmfb
+save outp outn vcm vbn1 xcore.xota.cmfb
 + @m.xcore.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xota.xmtopp.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xcore.xota.xmsp1.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmirror.xmoa.msky130_fd_pr__nfet_01v8[id]
-+ @m.xcore.xmirror.xmob.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnb.msky130_fd_pr__nfet_01v8[id]
++ @m.xcore.xmirror.xmob.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnb1.msky130_fd_pr__nfet_01v8[id]
 tran 0.5n 2u
 
 * average over the last whole clock
 let cm = (v(outp) + v(outn))/2 - v(vcm)
 meas tran cm_avg avg cm from=1.9u to=1.95u
 meas tran cmfb_avg avg v(xcore.xota.cmfb) from=1.9u to=1.95u
-meas tran vbn_avg avg v(vbn) from=1.9u to=1.95u
+meas tran vbn1_avg avg v(vbn1) from=1.9u to=1.95u
 let cm_offset_mv = 1000*cm_avg
-let cmfb_offset_mv = 1000*(cmfb_avg - vbn_avg)
+let cmfb_offset_mv = 1000*(cmfb_avg - vbn1_avg)
 
 * one sink device against the replica diode, and the mirror share of one folding node
 meas tran sink avg @m.xcore.xota.xmsp1.msky130_fd_pr__nfet_01v8[id] from=1.9u to=1.95u
-meas tran replica avg @m.xbias.xmnb.msky130_fd_pr__nfet_01v8[id] from=1.9u to=1.95u
+meas tran replica avg @m.xbias.xmnb1.msky130_fd_pr__nfet_01v8[id] from=1.9u to=1.95u
 meas tran tail avg @m.xcore.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[id] from=1.9u to=1.95u
 meas tran top avg @m.xcore.xota.xmtopp.msky130_fd_pr__pfet_01v8_lvt[id] from=1.9u to=1.95u
 meas tran mirror_a avg @m.xcore.xmirror.xmoa.msky130_fd_pr__nfet_01v8[id] from=1.9u to=1.95u

@@ -5,7 +5,7 @@ set g vss
 
 pin inout iref
 pin in en
-foreach name {vbp vbpc vbnc vbn vbl vcm vcmi} {
+foreach name {vbp vbpc vbnc vbn vbn1 vbl vcm vcmi} {
     pin out $name
 }
 pin inout vdd
@@ -49,6 +49,18 @@ mos pfet_01v8_lvt MPRC 2.4 0.5 1 vbn vbpc rp $d "cascoded replica, so MPR sees t
 mos nfet_01v8 MNBC 2.2 0.5 1 vbn vbnc rn $g "cascoded replica, so MNB sees the folding-node voltage"
 mos nfet_01v8 MNB 1.8 1 1 rn vbn $g $g "same density as the OTA sinks, so the CMFB settles at vcm"
 
+# OTA1's folding nodes also feed the trim mirror, whose current follows the
+# reference rather than the core, so a copy of it is taken off this replica.
+# The branch is one of the eight sink fingers on a folding node of OTA1, fed
+# with one eighth of that node's current.
+group "Replica branch of OTA1, sets vbn1"
+mos pfet_01v8_lvt MPT1 7.1 1 1 vbn1 vbp $d $d "tail share, uncascoded so its Vsd follows the tail's; width centres OTA1's output common mode"
+mos pfet_01v8_lvt MPR1 6 1 1 rp1 vbp $d $d "top-source share, one finger of MTOPP"
+mos pfet_01v8_lvt MPRC1 6 0.5 1 vbn1 vbpc rp1 $d "one finger of the PMOS cascode"
+mos nfet_01v8 MNBC1 5 0.5 1 vbn1 vbnc rn1 $g "one finger of the NMOS cascode"
+mos nfet_01v8 MNB1 5 1 1 rn1 vbn1 $g $g "one sink finger, so OTA1's sinks match it at every corner"
+mos nfet_01v8 MNM1 2 5.2 1 vbn1 iref $g $g "about 4 uA from the reference for the trim mirror's share, as wide as MREF"
+
 group "Cascode bias"
 mos pfet_01v8_lvt MPR2 2.15 1 1 vbnc vbp $d $d "10 uA for the NMOS cascode bias"
 mos nfet_01v8 MNC 1 0.5 1 vbnc vbnc xn $g "same density as the NMOS cascodes"
@@ -66,6 +78,7 @@ mos nfet_01v8 MOFF6 1 0.15 1 gb enb $g $g "holds the core at zero current"
 mos nfet_01v8 MOFF7 1 0.15 1 su enb $g $g "keeps the start-up quiet"
 mos pfet_01v8 MOFF8 1 0.15 1 ga en $d $d
 mos pfet_01v8 MOFF9 1 0.15 1 vbl en $d $d
+mos nfet_01v8 MOFF10 1 0.15 1 vbn1 enb $g $g
 
 # Tap vcm after 9 units and vcmi after 14 of the 18
 group "Common-mode divider"
