@@ -45,6 +45,8 @@ save outp outn vcm vbn1 xcore.xota.cmfb
 + @m.xcore.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xota.xmtopp.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xcore.xota.xmsp1.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmirror.xmoa.msky130_fd_pr__nfet_01v8[id]
 + @m.xcore.xmirror.xmob.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnb1.msky130_fd_pr__nfet_01v8[id]
++ @m.xbias.xmpt1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmpr1.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xbias.xmnm1.msky130_fd_pr__nfet_01v8[id] vdd xcore.xota.tail
 tran 0.5n 2u
 
 * average over the last whole clock
@@ -66,11 +68,29 @@ let sink_ratio = sink/replica
 let folding_ua = 1e6*(abs(tail)/2 + abs(top))
 let mirror_ua = 1e6*(mirror_a + mirror_b)/2
 let mirror_share_pct = 100*mirror_ua/folding_ua
+
+* compare the vbn1 branch with the tail and top sources it copies
+meas tran tail_share avg @m.xbias.xmpt1.msky130_fd_pr__pfet_01v8_lvt[id] from=1.9u to=1.95u
+meas tran top_share avg @m.xbias.xmpr1.msky130_fd_pr__pfet_01v8_lvt[id] from=1.9u to=1.95u
+meas tran subtract avg @m.xbias.xmnm1.msky130_fd_pr__nfet_01v8[id] from=1.9u to=1.95u
+meas tran supply avg v(vdd) from=1.9u to=1.95u
+meas tran tail_node avg v(xcore.xota.tail) from=1.9u to=1.95u
+let tail_ratio = tail/tail_share
+let top_ratio = top/top_share
+let subtract_ua = 1e6*subtract
+let tail_vsd = supply - tail_node
+let share_vsd = supply - vbn1_avg
+
 echo "cm_offset_mv = $&cm_offset_mv"
 echo "cmfb_offset_mv = $&cmfb_offset_mv"
 echo "sink_ratio = $&sink_ratio"
 echo "folding_ua = $&folding_ua"
 echo "mirror_ua = $&mirror_ua"
 echo "mirror_share_pct = $&mirror_share_pct"
+echo "tail_ratio = $&tail_ratio"
+echo "top_ratio = $&top_ratio"
+echo "subtract_ua = $&subtract_ua"
+echo "tail_vsd = $&tail_vsd"
+echo "share_vsd = $&share_vsd"
 .endc
 .end
