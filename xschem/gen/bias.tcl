@@ -54,7 +54,7 @@ mos nfet_01v8 MNB 1.8 1 1 rn vbn $g $g "same density as the OTA sinks, so the CM
 # The branch is one of the eight sink fingers on a folding node of OTA1, fed
 # with one eighth of that node's current.
 group "Replica branch of OTA1, sets vbn1"
-mos pfet_01v8_lvt MPT1 7.1 1 1 vbn1 vbp $d $d "tail share, uncascoded so its Vsd follows the tail's; width centres OTA1's output common mode"
+mos pfet_01v8_lvt MPT1 7.1 1 1 vbn1 vbp $d $d "tail share, uncascoded so its Vsd follows the tail's, narrowed to centre OTA1's output"
 mos pfet_01v8_lvt MPR1 6 1 1 rp1 vbp $d $d "top-source share, one finger of MTOPP"
 mos pfet_01v8_lvt MPRC1 6 0.5 1 vbn1 vbpc rp1 $d "one finger of the PMOS cascode"
 mos nfet_01v8 MNBC1 5 0.5 1 vbn1 vbnc rn1 $g "one finger of the NMOS cascode"

@@ -54,10 +54,86 @@ The sense nodes carry about 52 fF of wiring each, against a sense capacitor of 5
 
 ## Fix
 
-None yet, because no change inside one leaf meets the 20 mV at every crossing.
+OTA1 now has a sink bias of its own. The `bias` leaf has a new output, vbn1, which takes the place of vbn at the vbn port of `trimcore` in the `abetrim` level and in every testbench that holds the trim core (ota1_loop, trim_range and core_range through their fixture, trim_hold, and both ota1_common_mode decks). vbn keeps its replica and biases OTA2 alone. The drawn core is unchanged, because its vbn port was already OTA1's alone. The trim ladder stays on the reference current, as design review finding 10 settled, so the trim range and its drift keep their causes.
 
-- Resizing the sinks or the replica only moves the spread of about 33 mV in `cmfb`. Centred, it still leaves about 24 mV either way at the output of the extracted core, and vbn also biases OTA2, which does not need the change.
-- Shorter sense-node wiring or larger sense capacitors in the drawn core would bring the extracted error toward the schematic's, which is still 20.06 mV at ff_hot_lv.
-- A replica that tracks the sink current needs a bias for OTA1 alone, whose diode current is the constant-gm share less a copy of the mirror current taken from the reference (about 1.2 uA at the replica's scale). That adds a port to `bias` and `trimcore` and changes the macro level and the benches that hold them. Feeding the ladder from the constant-gm core instead would change the trim range and its drift, which design review finding 10 settled.
+The vbn1 branch is one of the eight 5 um sink fingers on a folding node, fed with one eighth of that node's current.
 
-Until one of these is made, the misses are listed in the Corner crossings guide, and the OTA1 rows get no value at ff_cold in `signoff/abetrim.toml`.
+| Device | Size W/L (um) | Copies |
+|---|---|---|
+| MNB1 | 5/1 | one sink finger, diode |
+| MNBC1 | 5/0.5 | one NMOS cascode finger, gate on vbnc |
+| MPR1, MPRC1 | 6/1 and 6/0.5 | one top-source finger and one PMOS cascode finger |
+| MPT1 | 7.1/1, no cascode | one eighth of half the tail (7.5 um), trimmed to centre the output common mode |
+| MNM1 | 2/5.2, gate on the reference diode MREF | about 4.2 uA from the reference, taken off vbn1 for the trim mirror's share |
+
+With the sink fingers copied one for one, the ff-to-ss difference that a 1.8 um replica had against the 5 um sink fingers is gone. MPT1 has no cascode because the tail's source-drain voltage is 0.64 to 0.95 V over the corners, while a cascoded replica sits at 0.25 to 0.40 V. With one cascoded PMOS copy for both shares, the tail current moved from 9.35 to 9.84 times the copy's current over the corners. With its drain on vbn1, MPT1 sees 0.73 to 1.05 V, and the tail current moves only from 9.39 to 9.55 times the sum of MPT1 and MPR1. Both ratios come from a scratch copy of the currents testbench under build/ (not kept), and the kept testbench prints the branch against the OTA as listed below. `MOFF10` holds vbn1 low while `en` is low. The branch needs no start-up of its own, because it is fed from vbp, vbpc, vbnc and the reference. It adds about 63 uA to the supply current at tt (27.8 uA in MPR1 and 35.5 uA in MPT1).
+
+The output common-mode error is not simply `cmfb` - vbn1. The last three steps below differ in the width of MPT1 alone, and they show that on the extracted core the error is 1.56 to 1.75 times the offset, less 0.4 mV (ss_cold_hv) to 7.8 mV (ff_hot_lv). On the schematic it is about the offset itself, plus 0.6 mV at ss_cold down to less 10.5 mV at ff_hot_lv. The subtracted term grows with the sink current at both views. MPT1 was therefore narrowed from 7.5 to 7.1 um, so that `cmfb` sits 0.9 to 2.7 mV above vbn1 on the extracted core and its output lands near vcm.
+
+The steps toward the kept branch were run with the first command of the Cause section, on uncommitted versions of `xschem/gen/bias.tcl` over commit b0a9537, and are not kept.
+
+| OTA1 sink bias | Output common-mode error, extracted (mV) |
+|---|---|
+| vbn, shared with OTA2 | -1.3 to 47.0 |
+| 1.8 um diode as before, mirror share taken off | -5.5 to 31.3 |
+| One sink finger, cascoded PMOS copy, MNM1 0.77/2 | -7.6 to 10.5 |
+| One sink finger, uncascoded tail share, MPT1 7.5 um, MNM1 as kept | -16.4 to -3.4 |
+| One sink finger, uncascoded tail share, MPT1 7.1 um (kept) | -3.4 to 2.8 |
+| One sink finger, uncascoded tail share, MPT1 6.8 um | 4.0 to 8.6 |
+
+The figures below come from
+
+```
+signoff sim tests/cases/ota1_common_mode.toml ota1_common_mode --corner tt,ss_cold,ss_hot,ff_cold,ss_cold_hv,ff_hot_lv,ff_rc_high,ss_rc_low -j 2 --out build/signoff/cm-check
+signoff sim tests/cases/ota1_common_mode.toml ota1_common_mode_currents --corner (the same) --schematic -j 1 --out build/signoff/cm-check-currents
+```
+
+on commits c260cf9 and 9a7fcde (the second adds only the prints of the vbn1 branch to the currents testbench). The column before the fix is the first command on commit b0a9537, whose design is that of commit b576172. The sink ratio and the schematic errors come from the second command, the rest from the extracted core. One sink now carries about 4 times the replica current, as its width asks.
+
+| Corner | Sink over replica | cmfb - vbn1, extracted (mV) | Error, schematic (mV) | Error, extracted, before (mV) | Error, extracted, after (mV) |
+|---|---|---|---|---|---|
+| ss_cold | 4.11 | 2.2 | 2.8 | -1.3 | 2.8 |
+| ss_cold_hv | 4.08 | 1.5 | 2.4 | 0.9 | 2.0 |
+| ff_rc_high | 4.04 | 1.9 | -1.9 | 13.0 | 0.0 |
+| ss_hot | 4.08 | 2.7 | 0.3 | 3.6 | 1.6 |
+| tt | 4.04 | 1.7 | -1.6 | 17.1 | -0.4 |
+| ff_cold | 4.01 | 0.9 | -4.4 | 28.1 | -2.7 |
+| ss_rc_low | 4.05 | 2.3 | -3.3 | 26.0 | -0.7 |
+| ff_hot_lv | 4.03 | 2.5 | -8.4 | 47.0 | -3.4 |
+
+MPT1 was sized for the extracted core, which is the one that every bench of the macro holds. The schematic's error stays within 8.4 mV at every corner.
+
+The benches of `signoff/abetrim.toml` were run on commit c260cf9, each with the extracted trim core and one nominal die unless stated.
+
+| Run | Corner | Result |
+|---|---|---|
+| `ota1_loop` | tt | UGF 166.9 MHz, PM 85.7 deg, UGF shift 0.36 %, PM shift 0.16 %, CMFB PM 83.5 deg, output common mode -0.2 to -0.4 mV from vcm |
+| `ota1_loop` | ff_cold | UGF 219.9 MHz, PM 84.4 deg, UGF shift 0.23 %, PM shift 0.15 %, CMFB PM 85.1 deg, output common mode -2.7 to -2.8 mV from vcm |
+| `startup` | ff_cold | settle_us 0.745, integrator 1 ends 9.4 mV and integrator 2 4.4 mV from vcm (filtered magnitude at 8 us) |
+| `trim_range` | tt | 23.69 mV, untrimmed sigma 2.48 mV over 30 samples |
+| `trim_range` | ff_cold | 19.70 mV, untrimmed sigma 2.47 mV over 30 samples |
+| `trim`, `--samples 0` | tt | code 58, offset_mv 0.059 |
+
+The commands were
+
+```
+signoff sim signoff/abetrim.toml ota1_loop --corner tt,ff_cold -j 2 --out build/signoff/cm-loop
+signoff sim signoff/abetrim.toml startup --corner ff_cold --out build/signoff/cm-startup
+signoff sim signoff/abetrim.toml trim_range --corner tt,ff_cold -j 1 --out build/signoff/cm-range
+signoff sim signoff/abetrim.toml trim --corner tt --samples 0 --out build/signoff/cm-trim
+```
+
+Every OTA1 row of `ota1_loop` now has a value at ff_cold, and `startup` settles there. The trim range is that of the design before the fix (23.66 mV at tt and 19.67 mV at ff_cold), and the nominal die still trims to code 58. The output common mode of the 30 mismatch samples of `trim_range` at code 0 lies within -7.6 to 7.4 mV at tt and -10.1 to 5.6 mV at ff_cold, so mismatch now sets most of the spread.
+
+The currents testbench also prints the vbn1 branch against the OTA devices it copies. The tail and top ratios are 16.9 and 8 by width.
+
+| Corner | Tail over MPT1 | Top source over MPR1 | MNM1 (uA) | Tail Vsd (V) | MPT1 Vsd (V) |
+|---|---|---|---|---|---|
+| ss_cold | 16.75 | 7.61 | 4.47 | 0.64 | 0.85 |
+| ss_cold_hv | 16.72 | 7.61 | 4.47 | 0.77 | 1.02 |
+| ff_rc_high | 16.57 | 7.50 | 4.46 | 0.95 | 1.05 |
+| ss_hot | 17.13 | 7.55 | 4.12 | 0.76 | 0.82 |
+| tt | 16.84 | 7.51 | 4.24 | 0.83 | 0.90 |
+| ff_cold | 16.54 | 7.49 | 4.47 | 0.90 | 0.99 |
+| ss_rc_low | 17.02 | 7.54 | 4.12 | 0.70 | 0.73 |
+| ff_hot_lv | 16.97 | 7.46 | 4.10 | 0.85 | 0.75 |
