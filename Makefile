@@ -51,9 +51,11 @@ doc/trimcore_layout.png: build/layout/trimcore.gds scripts/plot_layout.py
 # MODEL_RUN: a model run at ss_hot)
 TRIM_RUNS ?= build/signoff/abetrim.sim.trim/spec
 MODEL_RUN ?= build/signoff/abetrim.sim.model/spec/model/ss_hot
+MODEL_DC_RUN ?= build/signoff/model-dc/spec/model_dc/tt
 plots:
 	tclsh scripts/plot_trim.tcl doc/plots/trimmed_offset.png $(TRIM_RUNS)
 	tclsh scripts/plot_spectrum.tcl doc/plots/model_spectrum.png $(MODEL_RUN)/tone.txt "Model at ss_hot, -6 dBFS tone at 81.8 kHz, 16384 clocks"
+	tclsh scripts/plot_dc.tcl doc/plots/dc_transfer.png $(MODEL_DC_RUN)/command.log
 
 # Run the whole modulator at the typical corner
 modulator: build
