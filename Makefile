@@ -96,7 +96,7 @@ flow:
 	tclsh flow/run.tcl
 
 # Retype the generated leaf schematics from their scripts
-GENERATED := trim_ladder bias
+GENERATED := trim_ladder
 schematics:
 	@for cell in $(GENERATED); do tclsh xschem/gen/$$cell.tcl xschem/$$cell.sch; done
 

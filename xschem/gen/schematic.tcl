@@ -71,27 +71,6 @@ proc mos {model name w l nf drain gate source bulk {text ""}} {
     note $x $y $text
 }
 
-# Place one MIM capacitor, c0 (top plate) first
-proc mim {name w l top bottom {text ""}} {
-    global sch
-    lassign [next_place] x y
-    lappend sch(lines) "C {sky130_fd_pr/cap_mim_m3_1.sym} $x $y 0 0 {name=$name model=cap_mim_m3_1 W=$w L=$l MF=1 spiceprefix=X}"
-    label $x [expr {$y - 30}] $top 1
-    label $x [expr {$y + 30}] $bottom 1
-    note $x $y $text
-}
-
-# Place one high-resistance poly resistor
-proc poly {name w l plus minus bulk {text ""}} {
-    global sch
-    lassign [next_place] x y
-    lappend sch(lines) "C {sky130_fd_pr/res_high_po.sym} $x $y 0 0 {name=$name W=$w L=$l model=res_high_po spiceprefix=X mult=1}"
-    label $x [expr {$y - 30}] $plus 1
-    label $x [expr {$y + 30}] $minus 1
-    label [expr {$x - 20}] $y $bulk
-    note $x $y $text
-}
-
 # Gates built from the MOS procedure, n side first
 proc inverter {name in out wn wp supply ground {text ""}} {
     mos nfet_01v8 ${name}n $wn 0.15 1 $out $in $ground $ground $text

@@ -108,7 +108,7 @@ Each transient starts with `en` low and runs the production sequence of the macr
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf schematics, one block a file, drawn as circuits in xschem. `gen/` holds the Tcl scripts that type out the ladder's regular array and the bias leaf (`make schematics` writes those two again) |
+| `xschem/` | Leaf schematics, one block a file, drawn as circuits in xschem. Only the ladder's regular array is typed out by a script, `gen/trim_ladder.tcl` (`make schematics` writes it again) |
 | `layout/` | `trimcore.tcl`, the Magic script that draws the trim core (`make layout` writes it to `build/layout/`) |
 | `spice/` | Hand-written levels: `trimcore`, `integrator1`, `integrator2`, the macro `abetrim`, and the co-simulation wrapper of the logic |
 | `rtl/` | `trim_search.sv`, the trim search |
