@@ -1,6 +1,6 @@
 # OTA1 output common mode at hot, low-resistance corners
 
-OTA1's switched-capacitor CMFB charges its sense capacitors (`csp`, `csn`) to vcm - vbn in phase c1 and places them between each output and the sink gate (`cmfb`) in phase c2. The output common mode therefore settles above vcm by about as much as `cmfb` must sit above vbn for the four NMOS sinks to carry what the folding nodes need. vbn comes from the replica diode in the `bias` leaf, which carries a fixed share of the constant-gm core's current. The folding nodes need half the tail current plus one top source, less what the trim mirror draws. The mirror current comes from the ladder, which is fed from the 10 uA reference current, while the tail and the top sources follow the constant-gm core. The mirror's share of the folding-node current, and with it the sink current that vbn must set, therefore changes with process, resistor corner and temperature.
+OTA1's switched-capacitor CMFB charges its sense capacitors (`csp`, `csn`) to vcm - vbn in phase c1 and places them between each output and the sink gate (`cmfb`) in phase c2. The output common mode therefore settles above vcm by about as much as `cmfb` must sit above vbn for the four NMOS sinks to carry what the folding nodes need. Until the fix below, vbn came from the replica diode in the `bias` leaf that OTA2 also uses, which carries a fixed share of the constant-gm core's current. The folding nodes need half the tail current plus one top source, less what the trim mirror draws. The mirror current comes from the ladder, which is fed from the 10 uA reference current, while the tail and the top sources follow the constant-gm core. The mirror's share of the folding-node current, and with it the sink current that vbn must set, therefore changes with process, resistor corner and temperature.
 
 ## Failure
 
@@ -64,7 +64,7 @@ The vbn1 branch is one of the eight 5 um sink fingers on a folding node, fed wit
 | MNBC1 | 5/0.5 | one NMOS cascode finger, gate on vbnc |
 | MPR1, MPRC1 | 6/1 and 6/0.5 | one top-source finger and one PMOS cascode finger |
 | MPT1 | 7.1/1, no cascode | one eighth of half the tail (7.5 um), trimmed to centre the output common mode |
-| MNM1 | 2/5.2, gate on the reference diode MREF | about 4.2 uA from the reference, taken off vbn1 for the trim mirror's share |
+| MNM1 | 2/5.2, gate on the reference diode MREF | 4.1 to 4.5 uA from the reference, taken off vbn1 for the trim mirror's share |
 
 With the sink fingers copied one for one, the ff-to-ss difference that a 1.8 um replica had against the 5 um sink fingers is gone. MPT1 has no cascode because the tail's source-drain voltage is 0.64 to 0.95 V over the corners, while a cascoded replica sits at 0.25 to 0.40 V. With one cascoded PMOS copy for both shares, the tail current moved from 9.35 to 9.84 times the copy's current over the corners. With its drain on vbn1, MPT1 sees 0.73 to 1.05 V, and the tail current moves only from 9.39 to 9.55 times the sum of MPT1 and MPR1. Both ratios come from a scratch copy of the currents testbench under build/ (not kept), and the kept testbench prints the branch against the OTA as listed below. `MOFF10` holds vbn1 low while `en` is low. The branch needs no start-up of its own, because it is fed from vbp, vbpc, vbnc and the reference. It adds about 63 uA to the supply current at tt (27.8 uA in MPR1 and 35.5 uA in MPT1).
 
@@ -103,28 +103,6 @@ on commits c260cf9 and 9a7fcde (the second adds only the prints of the vbn1 bran
 
 MPT1 was sized for the extracted core, which is the one that every bench of the macro holds. The schematic's error stays within 8.4 mV at every corner.
 
-The benches of `signoff/abetrim.toml` were run on commit c260cf9, each with the extracted trim core and one nominal die unless stated.
-
-| Run | Corner | Result |
-|---|---|---|
-| `ota1_loop` | tt | UGF 166.9 MHz, PM 85.7 deg, UGF shift 0.36 %, PM shift 0.16 %, CMFB PM 83.5 deg, output common mode -0.2 to -0.4 mV from vcm |
-| `ota1_loop` | ff_cold | UGF 219.9 MHz, PM 84.4 deg, UGF shift 0.23 %, PM shift 0.15 %, CMFB PM 85.1 deg, output common mode -2.7 to -2.8 mV from vcm |
-| `startup` | ff_cold | settle_us 0.745, integrator 1 ends 9.4 mV and integrator 2 4.4 mV from vcm (filtered magnitude at 8 us) |
-| `trim_range` | tt | 23.69 mV, untrimmed sigma 2.48 mV over 30 samples |
-| `trim_range` | ff_cold | 19.70 mV, untrimmed sigma 2.47 mV over 30 samples |
-| `trim`, `--samples 0` | tt | code 58, offset_mv 0.059 |
-
-The commands were
-
-```
-signoff sim signoff/abetrim.toml ota1_loop --corner tt,ff_cold -j 2 --out build/signoff/cm-loop
-signoff sim signoff/abetrim.toml startup --corner ff_cold --out build/signoff/cm-startup
-signoff sim signoff/abetrim.toml trim_range --corner tt,ff_cold -j 1 --out build/signoff/cm-range
-signoff sim signoff/abetrim.toml trim --corner tt --samples 0 --out build/signoff/cm-trim
-```
-
-Every OTA1 row of `ota1_loop` now has a value at ff_cold, and `startup` settles there. The trim range is that of the design before the fix (23.66 mV at tt and 19.67 mV at ff_cold), and the nominal die still trims to code 58. The output common mode of the 30 mismatch samples of `trim_range` at code 0 lies within -7.6 to 7.4 mV at tt and -10.1 to 5.6 mV at ff_cold, so mismatch now sets most of the spread.
-
 The currents testbench also prints the vbn1 branch against the OTA devices it copies. The tail and top ratios are 16.9 and 8 by width.
 
 | Corner | Tail over MPT1 | Top source over MPR1 | MNM1 (uA) | Tail Vsd (V) | MPT1 Vsd (V) |
@@ -137,3 +115,35 @@ The currents testbench also prints the vbn1 branch against the OTA devices it co
 | ff_cold | 16.54 | 7.49 | 4.47 | 0.90 | 0.99 |
 | ss_rc_low | 17.02 | 7.54 | 4.12 | 0.70 | 0.73 |
 | ff_hot_lv | 16.97 | 7.46 | 4.10 | 0.85 | 0.75 |
+
+The benches of `signoff/abetrim.toml` and of the Corner crossings guide were run on commits c260cf9 to 16f3a9e, which hold the same circuit (the later two change only the prints of a testbench, a device comment and this note). Each run holds the extracted trim core and one nominal die unless stated.
+
+| Run | Corner | Result |
+|---|---|---|
+| `ota1_loop` | tt | UGF 166.9 MHz, PM 85.7 deg, UGF shift 0.36 %, PM shift 0.16 %, CMFB PM 83.5 deg, output common mode -0.2 to -0.4 mV from vcm |
+| `ota1_loop` | ff_cold | UGF 219.9 MHz, PM 84.4 deg, UGF shift 0.23 %, PM shift 0.15 %, CMFB PM 85.1 deg, output common mode -2.7 to -2.8 mV from vcm |
+| `startup` | ff_cold | settle_us 0.745, integrator 1 ends 9.4 mV and integrator 2 4.4 mV from vcm (filtered magnitude at 8 us) |
+| `trim_range` | tt | 23.69 mV, untrimmed sigma 2.48 mV over 30 samples |
+| `trim_range` | ff_cold | 19.70 mV, untrimmed sigma 2.47 mV over 30 samples |
+| `trim`, `--samples 0` | tt | code 58, offset_mv 0.059 |
+| `ota1_loop`, crossings | ff_hot_lv | UGF 149.4 MHz, PM 89.0 deg, UGF shift 0.11 %, PM shift 0.06 %, CMFB PM 90.1 deg, output common mode -3.3 to -3.6 mV from vcm |
+| `ota1_loop`, crossings | ss_rc_low | UGF 199.7 MHz, PM 87.0 deg, UGF shift 0.20 %, PM shift 0.09 %, CMFB PM 87.0 deg, output common mode -0.5 to -0.7 mV from vcm |
+| `startup`, crossings | ff_hot_lv | settle_us 0.793, integrator 1 ends 5.9 mV and integrator 2 6.2 mV from vcm |
+| `startup`, crossings | ss_rc_low | settle_us 0.844, integrator 1 ends 5.1 mV and integrator 2 7.8 mV from vcm |
+| `trim_range` of `signoff/trimcore.toml` (core_range) | tt | 23.69 mV, reach tracking 0.0001 % |
+
+The commands were
+
+```
+signoff sim signoff/abetrim.toml ota1_loop --corner tt,ff_cold -j 2 --out build/signoff/cm-loop
+signoff sim signoff/abetrim.toml startup --corner ff_cold --out build/signoff/cm-startup
+signoff sim signoff/abetrim.toml trim_range --corner tt,ff_cold -j 1 --out build/signoff/cm-range
+signoff sim signoff/abetrim.toml trim --corner tt --samples 0 --out build/signoff/cm-trim
+signoff sim sweeps/crossings.toml ota1_loop --corner ff_hot_lv --out build/signoff/cm-loop-crossing
+signoff sim sweeps/crossings.toml ota1_loop --corner ss_rc_low --out build/signoff/cm-loop-crossing2
+signoff sim sweeps/crossings.toml startup --corner ff_hot_lv --out build/signoff/cm-startup-crossing
+signoff sim sweeps/crossings.toml startup --corner ss_rc_low --out build/signoff/cm-startup-crossing2
+signoff sim signoff/trimcore.toml trim_range --corner tt --samples 0 --out build/signoff/cm-core-range
+```
+
+Every OTA1 row of `ota1_loop` now has a value at ff_cold and at the two crossings that missed, and `startup` settles at ff_cold, ff_hot_lv and ss_rc_low. The trim range is that of the design before the fix (23.66 mV at tt and 19.67 mV at ff_cold on commit f243fe1), and the nominal die still trims to code 58. The output common mode of the 30 mismatch samples of `trim_range` at code 0 lies within -7.6 to 7.4 mV at tt and -10.1 to 5.6 mV at ff_cold, so mismatch now sets most of the spread.
