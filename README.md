@@ -21,38 +21,29 @@ The trim core is drawn in Magic (`make layout`, 129.2 by 191.3 um). From the bot
 
 ## Results
 
-The trim core is simulated from its extracted layout (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. The figures below come from `signoff sim` runs of single benches on a machine shared with other jobs, each named under the table, and from the partial CI run of commit ac4a25c. A whole `signoff run` of this state has not finished (see CI time below). Every row that is not met is listed in `signoff/pending` with its reason.
+The trim core is simulated from its extracted layout (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. Unless a row names another run, the figures come from one whole `.ci/run` on a clean clone of commit c26ac77 with an empty HOME (the CI run below), on 8 cores. Every row that is not met is listed in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|---|
-| function_typical, dc_tracking (% FS) | at most 1 | 0.339 | 0.230 | 0.472 | 0.291 | 1, 8 |
-| supply_current (mA) | at most 3.3 | 1.924 | | | | 1 |
-| ota1_ugf (MHz) | at least 100 | 168.3 | | 133.2 | not printed | 2 |
-| ota1_pm (deg) | at least 60 | 85.9 | | 87.6 | not printed | 2 |
-| ota1_ugf_shift (%) | at most 5 | 0.40 | | 0.58 | not printed | 2 |
-| ota1_pm_shift (%) | at most 5 | 0.11 | | 0.12 | not printed | 2 |
-| ota1_cm_pm (deg) | at least 45 | 83.4 | | 82.4 | not printed | 2 |
-| ota2_pm (deg) | at least 60 | 90.6 | 90.4 | | 90.3 | 3, 7 |
-| ota2_cm_pm (deg) | at least 45 | 80.8 | 79.5 | | 82.0 | 3, 7 |
-| trim_range (mV) | at least 18 | 23.66 | 27.87 | 27.29 | 19.67 | 4 |
-| untrimmed_sigma (mV, 30 samples, stretch) | at most 3 | 2.74 | 2.92 | 2.77 | 2.73 | 4 |
-| trimmed_offset (mV, worst of 8 samples) | at most 1 | 0.358 | 0.372 | 0.476 | 0.284 | 5 |
-| startup (us) | at most 5 | 0.974 | | | not printed | 6 |
-| model_sndr, model_sndr_stretch (dB, model) | at least 54, stretch 57 | | | 58.41 | | 9 |
-| model_agreement (% FS, model against transistors) | at most 0.5 | see 10 | | | | 10 |
+| function_typical, dc_tracking (% FS) | at most 1 | 0.315 | 0.218 | 0.460 | 0.242 | CI |
+| supply_current (mA) | at most 3.3 | 1.988 | | | | CI |
+| ota1_ugf (MHz) | at least 100 | 166.9 | 158.2 | 133.1 | 219.9 | CI |
+| ota1_pm (deg) | at least 60 | 85.7 | 87.5 | 87.6 | 84.4 | CI |
+| ota1_ugf_shift (%) | at most 5 | 0.36 | 1.50 | 0.58 | 0.23 | CI |
+| ota1_pm_shift (%) | at most 5 | 0.16 | 0.27 | 0.12 | 0.15 | CI |
+| ota1_cm_pm (deg) | at least 45 | 83.5 | 80.9 | 82.4 | 85.1 | CI |
+| ota2_pm (deg) | at least 60 | 90.6 | 90.4 | | 90.3 | 1 |
+| ota2_cm_pm (deg) | at least 45 | 80.8 | 79.5 | | 82.0 | 1 |
+| trim_range (mV) | at least 18 | 23.69 | 27.87 | 27.30 | 19.70 | CI |
+| trimmed_offset (mV, worst of 8 samples) | at most 1 | 0.226 | 0.382 | 0.619 | 0.317 | CI |
+| model_sndr, model_sndr_stretch (dB, model) | at least 54, stretch 57 | | | 58.44 | | CI, 2 |
+| model_agreement (% FS, model against transistors) | at most 0.5 | 0.266 | | | | 3 |
 
-1. `signoff sim signoff/abetrim.toml modulator --corner tt -j 2` on commit 62317ed. On the nominal die the search sets code 58.
-2. The CI run of commit ac4a25c (`ota1_loop`). At ss_cold the run did not finish within the bench's 45 minutes on a machine loaded to 12 on 8 cores. At ff_cold OTA1's outputs settle 29.4 mV above vcm, beyond the 20 mV that the bench accepts at its operating point (design note OTA1 output common mode).
-3. `signoff sim signoff/abetrim.toml ota2_loop --corner tt` on commit 0182e0a, with the latch leaf as OTA2's load.
-4. `signoff sim signoff/abetrim.toml trim_range --corner ...` on commit f243fe1, 30 samples at each corner.
-5. `signoff sim signoff/abetrim.toml trim --corner tt -j 4` on commit 52586df and `--corner ss_cold,ff_cold,ss_hot -j 4` on commit c358328. The terms of each corner are in the trim budget (`doc/trim_budget.md`).
-6. `signoff sim signoff/abetrim.toml startup` at tt and ff_cold on commit 5bffe58. At ff_cold integrator 1's output common mode ends 26.9 mV from vcm, outside the bench's 20 mV band, for the reason given under run 2.
-7. The CI run of commit ac4a25c (`ota2_loop` at ss_cold and ff_cold), with the latch leaf as OTA2's load.
-8. The CI run of commit ac4a25c (`modulator` at ss_cold, ss_hot and ff_cold, 59 to 90 minutes each on a machine loaded to 12 on 8 cores). It gives the same figures as run 1 at tt (0.339 % FS, 1.924 mA), and code 58 at every corner.
-9. `signoff sim signoff/abetrim.toml model --corner ss_hot` on commit de879fc. The model's parameters come from decks of the extracted trim core and the other schematics at ss_hot. Without the thermal noise of the .noise estimate (222 uV rms a clock at the input) the model gives 59.02 dB.
-10. `make model-dc`, outside CI; its record is `doc/model_dc.md`.
+1. `ota2_loop` does not finish within its 30 minutes on this state, in the CI run or by hand (design note OTA2 loop testbench run time). The figures are those of `signoff sim signoff/abetrim.toml ota2_loop --corner tt` on commit 0182e0a and of the CI run of commit ac4a25c at ss_cold and ff_cold, before OTA1's sink bias changed.
+2. The model's parameters come from decks of the extracted trim core and the other schematics at ss_hot. Without the thermal noise of the .noise estimate (222 uV rms a clock at the input) the model gives 58.41 dB in the CI run, so at this level the quantization noise and the loop's own errors set the SNDR.
+3. `make model-dc` on commit f9180cc, outside CI; its record is `doc/model_dc.md`.
 
-The goal range_sigmas (trim range over untrimmed sigma, at least 6) is 19.67 / 2.92 = 6.73. The drawn core alone (`signoff/trimcore.toml`) gives core_trim_range of 23.66, 27.87, 27.29 and 19.67 mV at the four corners (`signoff sim signoff/trimcore.toml trim_range` on commit 0e6ce28), and its reach at the corner differs from the reach at 27 C and 1.8 V in the same process by 0, -1.85, -1.64 and -0.18 % (`reach_tracking_pct`). The trim logic passed its Icarus bench with 0 failures in 4621 cases and no unknown output after reset, and the stock OpenROAD flow on sky130hd routed it with no violation, a worst setup slack of 12.053 ns and a worst hold slack of 0.219 ns (CI run of commit a150d3e; the logic has not changed since).
+The nominal die trims to code 58 at every corner. At the crossings of the corner ranges, OTA1's rows and `startup` were run again at ff_hot_lv and ss_rc_low after the sink bias change (guide Corner crossings). The trim logic passed its Icarus bench around the real-number trim path with 0 failures in 4621 cases and no unknown output after reset.
 
 ## Using it
 
@@ -71,21 +62,20 @@ CI (`.ci/run`) installs what it needs and calls `make test`.
 
 ## CI time
 
-`make test` does not fit in the 30 minutes aimed at. Each row is judged on transistors, and the rows need 32 runs of the trim search, 8 modulator decks of 15.6 us, 4 start-up transients of 8 us and 4 OTA1 loop runs with six 6 us transients each, all on the whole or most of the macro with the extracted trim core. One Newton iteration of the macro costs about 3 ms, almost all of it in device evaluation, and the clock generator's edges set about 230 time points a clock. The search and modulator benches were cut down without easing a corner or a sample (design note Run time of the trim bench), which brought a trim run from about 25 to about 10 CPU minutes. The CI run of commit ac4a25c shared the machine with other jobs for its first hour. After 90 minutes it had finished the loop benches and the modulator at every corner, and was running `trim` and `trim_range`.
+`make test` does not fit in the 30 minutes aimed at. Each row is judged on transistors, and the rows need 32 runs of the trim search, 8 modulator decks of 15.6 us, 4 start-up transients of 6.5 us and 4 OTA1 loop runs with six 6 us transients each, all on the whole or most of the macro with the extracted trim core. One Newton iteration of the macro costs about 3 ms, almost all of it in device evaluation, and the clock generator's edges set about 230 time points a clock. Looser simulator tolerances were measured on a 2.5 us modulator deck and rejected: trtol=15 and a larger maximum step changed nothing, itl4=40, vntol=1e-5, abstol=1e-10 and method=gear gave no gain, and reltol=2e-3 saved 14 % at the cost of accuracy. With eight runs at once the machine gives about five times the throughput of one run, so the wall time follows the total work.
 
-The times below are single runs, on a machine with a load of 8 to 14 on 8 cores, so they are a guide only.
+The times below come from the CI run of commit c26ac77 on 8 cores, with nothing else on the machine.
 
-| Bench | Cores a run | Time | Run |
-|---|---|---|---|
-| `trim` | 1 | 9.6 min at tt (search 8.8 min, each trim core deck 14 s, latch deck 54 s) | commit 52586df, 4 runs at once |
-| `modulator` | 1, then 2 | 38 min at tt (search 9 min, DC decks 28 min); 59 to 63 min in CI at tt, ss_cold and ss_hot, about 90 min at ff_cold | commit 62317ed, and the CI run of commit ac4a25c |
-| `ota1_loop` | 1 | 20 min at tt, 12 to 15 min at the crossings | commit aa14211, and doc/crossings.md |
-| `ota2_loop` | 1 | 1.5 to 3 min | doc/crossings.md |
-| `startup` | 1 | 24 min at ff_cold, 15 to 21 min at the crossings | commit 5bffe58 |
-| `trim_range` | 1 | about 40 s a sample, 1.6 min with the tracking repeat of `signoff/trimcore.toml` | commit f243fe1 |
-| `latch_threshold` | 1 | 45 to 64 s | doc/crossings.md |
+| Bench | Cores a run | Time |
+|---|---|---|
+| `modulator` | 1, then 2 | 42 to 46 min at tt, ss_cold and ss_hot, 64 min at ff_cold |
+| `ota1_loop` | 1 | 15 to 23 min |
+| `ota2_loop` | 1 | does not finish in 30 min (design note OTA2 loop testbench run time) |
+| `trim` | 1 | 7 to 10 min a sample, 32 samples |
+| `trim_range` | 1 | about 40 s a sample, 30 samples at tt |
+| `model` | up to 5 | about 5 min at ss_hot, and once more for its planted fault |
 
-The trim bench's 32 runs take about 320 CPU minutes, the modulator's 4 runs about 260, and the other benches about 290, so `make test` needs at least 110 minutes on 8 cores. The row ci-time in `signoff/pending` holds this open.
+The row ci-time in `signoff/pending` holds the CI time open, and the wall time of the whole run is given there.
 
 ## Testbenches
 

@@ -46,26 +46,26 @@ Conditions: the corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.71 V, high resis
 
 | Parameter | Condition | Min | Typ | Max | Limit | View | Run |
 |---|---|---|---|---|---|---|---|
-| DC error at +-0.25 FS, 256-clock triangular average | all four corners | 0.230 % FS (ss_cold) | 0.339 % FS | 0.472 % FS (ss_hot) | at most 1 % FS | transistors | 1, 4 |
-| Supply current, vdd and dvdd | tt, converting | | 1.924 mA | | at most 3.3 mA | transistors | 1 |
+| DC error at +-0.25 FS, 256-clock triangular average | all four corners | 0.218 % FS (ss_cold) | 0.315 % FS | 0.460 % FS (ss_hot) | at most 1 % FS | transistors | 11 |
+| Supply current, vdd and dvdd | tt, converting | | 1.988 mA | | at most 3.3 mA | transistors | 11 |
 | Latch current with `en` low | tt, 8 samples | 1.5 nA | | 1.9 nA | | schematic | 2 |
-| OTA1 unity-gain frequency with its integrator load | tt and ss_hot, codes 0, 64, 127 | 133.2 MHz (ss_hot) | 168.3 MHz | | at least 100 MHz | extracted | 3 |
-| OTA1 phase margin | tt and ss_hot | 85.9 deg (tt) | | 87.6 deg (ss_hot) | at least 60 deg | extracted | 3 |
-| OTA1 UGF change from mid code to an end code | tt and ss_hot | | | 0.58 % | at most 5 % | extracted | 3 |
-| OTA1 phase margin change | tt and ss_hot | | | 0.12 % | at most 5 % | extracted | 3 |
-| OTA1 CMFB phase margin | tt and ss_hot | 82.4 deg | | | at least 45 deg | extracted | 3 |
+| OTA1 unity-gain frequency with its integrator load | all four corners, codes 0, 64, 127 | 133.1 MHz (ss_hot) | 166.9 MHz | 219.9 MHz (ff_cold) | at least 100 MHz | extracted | 11 |
+| OTA1 phase margin | all four corners | 84.4 deg (ff_cold) | 85.7 deg | 87.6 deg (ss_hot) | at least 60 deg | extracted | 11 |
+| OTA1 UGF change from mid code to an end code | all four corners | | 0.36 % | 1.50 % (ss_cold) | at most 5 % | extracted | 11 |
+| OTA1 phase margin change | all four corners | | 0.16 % | 0.27 % (ss_cold) | at most 5 % | extracted | 11 |
+| OTA1 CMFB phase margin | all four corners | 80.9 deg (ss_cold) | 83.5 deg | | at least 45 deg | extracted | 11 |
 | OTA2 phase margin, latch as load | tt, ss_cold, ff_cold | 90.3 deg (ff_cold) | 90.6 deg | | at least 60 deg | schematic | 3, 4 |
 | OTA2 CMFB phase margin | tt, ss_cold, ff_cold | 79.5 deg (ss_cold) | 80.8 deg | | at least 45 deg | schematic | 3, 4 |
-| Trim range, lesser direction | all four corners | 19.67 mV (ff_cold) | 23.66 mV | 27.87 mV (ss_cold) | at least 18 mV | extracted | 5 |
+| Trim range, lesser direction | all four corners | 19.70 mV (ff_cold) | 23.69 mV | 27.87 mV (ss_cold) | at least 18 mV | extracted | 11 |
 | Untrimmed offset sigma | 30 samples at each corner | 2.73 mV | 2.74 mV | 2.92 mV (ss_cold) | at most 3 mV (stretch) | extracted | 5 |
-| Trimmed input offset, code found at 27 C and 1.8 V | 8 samples at each corner | | 0.358 mV (tt) | 0.476 mV (ss_hot) | at most 1 mV | transistors | 6 |
+| Trimmed input offset, code found at 27 C and 1.8 V | 8 samples at each corner | | 0.226 mV (tt) | 0.619 mV (ss_hot) | at most 1 mV | transistors | 11 |
 | Latch threshold | 8 samples at each corner | -1.75 mV | | 1.5 mV | | schematic | 6 |
 | Strobe to `bs` | 8 samples at each corner | 0.77 ns | | 1.51 ns (ss_hot) | | schematic | 6 |
 | Start-up, `en` to both integrators within 20 mV of common mode | tt | | 0.974 us | | at most 5 us | transistors | 7 |
 | Model SNDR at -6 dBFS, 16384 clocks, with thermal noise | ss_hot | | 58.41 dB | | at least 54 dB (57 dB stretch) | model | 8 |
 | Model SNDR without thermal noise | ss_hot | | 59.02 dB | | | model | 8 |
 | Input-referred thermal noise per clock, differential | ss_hot | | 222 uV rms | | | .noise estimate | 8 |
-| Model DC agreement with the transistors | tt | | | | at most 0.5 % FS | model | not built |
+| Model DC agreement with the transistors, -0.5 to +0.5 FS | tt, code 58 | | 0.266 % FS (-0.5 FS) | | at most 0.5 % FS | model and transistors | 9 |
 
 1. `signoff sim signoff/abetrim.toml modulator --corner tt -j 2`, commit 62317ed.
 2. The `latch_threshold` testbench on the latch alone, commit 0182e0a (design note Latch power-down).
@@ -75,8 +75,11 @@ Conditions: the corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.71 V, high resis
 6. `signoff sim signoff/abetrim.toml trim` with 8 samples, commits 52586df (tt) and c358328 (the other corners). The terms are in the trim budget (`doc/trim_budget.md`).
 7. `signoff sim signoff/abetrim.toml startup --corner tt`, commit 5bffe58.
 8. `signoff sim signoff/abetrim.toml model --corner ss_hot`, commit de879fc. The model's parameters come from decks of the extracted trim core and the other schematics at ss_hot: OTA1's gain is 87 and its closed-loop time constant 1.19 ns, OTA2's 89 and 2.09 ns, and OTA1 is held at code 64. The thermal noise is kT/C of Cs1 and OTA1's integrated output noise from .noise, taken back to the input.
+9. `make model-dc` on commit f9180cc, outside CI (`doc/model_dc.md`).
+10. `signoff sim signoff/abetrim.toml ota1_loop --corner tt,ff_cold` and `startup --corner ff_cold` on commit c260cf9, with OTA1's own sink bias (design note OTA1 output common mode).
+11. The CI run of commit c26ac77 (`.ci/run` on a clean clone), with OTA1's own sink bias.
 
-Not met: at ff_cold, OTA1's output common mode settles 29.4 mV above vcm on the extracted core, beyond the 20 mV that the loop and start-up benches accept, so neither prints a figure there (design note OTA1 output common mode). The OTA1 loop at ss_cold and the start-up at ss_cold and ss_hot have not given a figure on this state. `signoff/pending` lists every open row.
+Not met: `ota2_loop` does not finish within its 30 minutes at tt, so OTA2's figures above are those of earlier runs (design note OTA2 loop testbench run time). `signoff/pending` lists every open row.
 
 ## Curves
 
@@ -88,6 +91,10 @@ Output spectrum of the model at ss_hot with a -6 dBFS tone (run 8). `make plots 
 
 ![Model spectrum](plots/model_spectrum.png)
 
+DC transfer of the transistors and the model at tt, as the bitstream average less the input (run 9). The slope is the gain error of the loop, which the model follows. `make plots MODEL_DC_RUN=...` draws it from the bench's run folder (`scripts/plot_dc.tcl`).
+
+![DC transfer](plots/dc_transfer.png)
+
 ## Production trim
 
 1. Power up with `en` and `rst_n` high and `trim_en` low, and run the clock for 100 clocks.
@@ -95,4 +102,4 @@ Output spectrum of the model at ss_hot with a -6 dBFS tone (run 8). `make plots 
 3. Read `trim_result` at the 113th rising edge after `trim_en` rose, with `trim_en` still high. `trim_done` is high then.
 4. Drive the result on `trim_code` and release `trim_en` on a falling edge.
 
-Trim at 27 C and 1.8 V. In the trim bench, the code found there held the offset within 0.48 mV for 8 mismatch samples at each of the four corners (run 6). A step of the search is 16 clocks: the outputs of OTA1 are shorted during its first clock, and the latch reads them on the rising edge of its 16th. In use, keep the code on `trim_code` from power-up with `trim_en` low.
+Trim at 27 C and 1.8 V. In the trim bench, the code found there held the offset within 0.62 mV for 8 mismatch samples at each of the four corners (run 11). A step of the search is 16 clocks: the outputs of OTA1 are shorted during its first clock, and the latch reads them on the rising edge of its 16th. In use, keep the code on `trim_code` from power-up with `trim_en` low.
