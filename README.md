@@ -35,7 +35,9 @@ The trim core is simulated from its extracted layout (capacitance only) and ever
 | ota2_pm (deg) | at least 60 | 90.6 | 90.4 | | 90.3 | 1 |
 | ota2_cm_pm (deg) | at least 45 | 80.8 | 79.5 | | 82.0 | 1 |
 | trim_range (mV) | at least 18 | 23.69 | 27.87 | 27.30 | 19.70 | CI |
+| untrimmed_sigma (mV, 30 samples, stretch) | at most 3 | 2.48 | | | | CI |
 | trimmed_offset (mV, worst of 8 samples) | at most 1 | 0.226 | 0.382 | 0.619 | 0.317 | CI |
+| startup (us) | at most 5 | 0.794 | 0.872 | 0.845 | 0.745 | CI |
 | model_sndr, model_sndr_stretch (dB, model) | at least 54, stretch 57 | | | 58.44 | | CI, 2 |
 | model_agreement (% FS, model against transistors) | at most 0.5 | 0.266 | | | | 3 |
 
@@ -43,7 +45,7 @@ The trim core is simulated from its extracted layout (capacitance only) and ever
 2. The model's parameters come from decks of the extracted trim core and the other schematics at ss_hot. Without the thermal noise of the .noise estimate (222 uV rms a clock at the input) the model gives 58.41 dB in the CI run, so at this level the quantization noise and the loop's own errors set the SNDR.
 3. `make model-dc` on commit f9180cc, outside CI; its record is `doc/model_dc.md`.
 
-The nominal die trims to code 58 at every corner. At the crossings of the corner ranges, OTA1's rows and `startup` were run again at ff_hot_lv and ss_rc_low after the sink bias change (guide Corner crossings). The trim logic passed its Icarus bench around the real-number trim path with 0 failures in 4621 cases and no unknown output after reset.
+The goal range_sigmas (trim range over untrimmed sigma, at least 6) is 19.70 / 2.484 = 7.93. All four planted faults were caught, and `signoff run` ended SIGNOFF OPEN for `signoff/abetrim.toml` and SIGNOFF PASS for `signoff/trimcore.toml`; `.ci/run` exited 0 after 100 minutes. The nominal die trims to code 58 at every corner. At the crossings of the corner ranges, OTA1's rows and `startup` were run again at ff_hot_lv and ss_rc_low after the sink bias change (guide Corner crossings). The trim logic passed its Icarus bench around the real-number trim path with 0 failures in 4621 cases and no unknown output after reset.
 
 ## Using it
 

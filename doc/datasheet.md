@@ -57,11 +57,11 @@ Conditions: the corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.71 V, high resis
 | OTA2 phase margin, latch as load | tt, ss_cold, ff_cold | 90.3 deg (ff_cold) | 90.6 deg | | at least 60 deg | schematic | 3, 4 |
 | OTA2 CMFB phase margin | tt, ss_cold, ff_cold | 79.5 deg (ss_cold) | 80.8 deg | | at least 45 deg | schematic | 3, 4 |
 | Trim range, lesser direction | all four corners | 19.70 mV (ff_cold) | 23.69 mV | 27.87 mV (ss_cold) | at least 18 mV | extracted | 11 |
-| Untrimmed offset sigma | 30 samples at each corner | 2.73 mV | 2.74 mV | 2.92 mV (ss_cold) | at most 3 mV (stretch) | extracted | 5 |
+| Untrimmed offset sigma | 30 samples at tt | | 2.48 mV | | at most 3 mV (stretch) | extracted | 11 |
 | Trimmed input offset, code found at 27 C and 1.8 V | 8 samples at each corner | | 0.226 mV (tt) | 0.619 mV (ss_hot) | at most 1 mV | transistors | 11 |
 | Latch threshold | 8 samples at each corner | -1.75 mV | | 1.5 mV | | schematic | 6 |
 | Strobe to `bs` | 8 samples at each corner | 0.77 ns | | 1.51 ns (ss_hot) | | schematic | 6 |
-| Start-up, `en` to both integrators within 20 mV of common mode | tt | | 0.974 us | | at most 5 us | transistors | 7 |
+| Start-up, `en` to both integrators within 20 mV of common mode | all four corners | 0.745 us (ff_cold) | 0.794 us | 0.872 us (ss_cold) | at most 5 us | transistors | 11 |
 | Model SNDR at -6 dBFS, 16384 clocks, with thermal noise | ss_hot | | 58.41 dB | | at least 54 dB (57 dB stretch) | model | 8 |
 | Model SNDR without thermal noise | ss_hot | | 59.02 dB | | | model | 8 |
 | Input-referred thermal noise per clock, differential | ss_hot | | 222 uV rms | | | .noise estimate | 8 |
