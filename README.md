@@ -64,7 +64,7 @@ CI (`.ci/run`) installs what it needs and calls `make test`.
 
 ## CI time
 
-`make test` does not fit in the 30 minutes aimed at. Each row is judged on transistors, and the rows need 32 runs of the trim search, 8 modulator decks of 15.6 us, 4 start-up transients of 6.5 us and 4 OTA1 loop runs with six 6 us transients each, all on the whole or most of the macro with the extracted trim core. One Newton iteration of the macro costs about 3 ms, almost all of it in device evaluation, and the clock generator's edges set about 230 time points a clock. Looser simulator tolerances were measured on a 2.5 us modulator deck and rejected: trtol=15 and a larger maximum step changed nothing, itl4=40, vntol=1e-5, abstol=1e-10 and method=gear gave no gain, and reltol=2e-3 saved 14 % at the cost of accuracy. With eight runs at once the machine gives about five times the throughput of one run, so the wall time follows the total work.
+`make test` does not fit in the 30 minutes aimed at. Each row is judged on transistors, and the rows need 32 runs of the trim search, 8 modulator decks of 15.6 us, 4 start-up transients of 6.5 us and 4 OTA1 loop runs with six 6 us transients each, all on the whole or most of the macro with the extracted trim core. One Newton iteration of the macro costs about 3 ms, almost all of it in device evaluation, and the clock generator's edges set about 230 time points a clock. Other simulator settings were measured on a 2.5 us modulator deck at tt (a copy of the CI run's deck of commit ac4a25c) and not taken: trtol=15 and a 5 ns maximum step changed the run time by under 2 %, itl4=40, vntol=1e-5, abstol=1e-10 and method=gear made it slower, and reltol=2e-3 saved 14 % at the cost of accuracy. Six copies of a 1.2 us deck run at once gave about 3.8 times the throughput of one run alone, so the wall time follows the total work.
 
 The times below come from the CI run of commit c26ac77 on 8 cores, with nothing else on the machine.
 

@@ -8,11 +8,11 @@ The deck that the CI run of commit ac4a25c wrote at tt is as slow when it is run
 
 ## What was tried
 
-Both runs below were started from the same deck at tt and read after the same wall time.
+Each change below was made to a copy of the deck at tt, and its progress was read after the same wall time as that of the unchanged deck.
 
 | Change | Effect |
 |---|---|
-| Phase 2 first | Phase 2 runs about 2.5 times faster than phase 1, still about 20 minutes for its 6 us |
+| Phase 2 first | Over the first microsecond phase 2 advanced about 2.5 times faster than phase 1, which would still take about 20 minutes for its 6 us if the rate held |
 | `method=gear` | Slower than the default trapezoidal method |
 | Latch leaf left out, 20 fF on each output | The transient operating point failed, and the output common mode ended 1 V from vcm |
 
