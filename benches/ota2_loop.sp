@@ -45,7 +45,10 @@ rp2d p2dx p2d 500
 rp2db p2dbx p2db 500
 rstrobe strobex strobe 500
 
-* trim mode off, and the input at common mode, through 200 ohm
+* latch decision held by the bench, as in ota1_loop; trim mode off, and the input
+* at common mode, through 200 ohm
+rdec dvdd dec 200
+rdecb decb 0 200
 rmode mode 0 200
 rshort short 0 200
 vinput input 0 {vdd/2}
@@ -76,8 +79,14 @@ vsum1n sum1n vcmi 0
 vout1p v1p vcm 0
 vout1n v1n vcm 0
 
-* latch on OTA2's outputs, as in the macro; it drives the DAC switches
-xlatch outp outn v1p v1n mode strobe dec decb en vdd 0 latch
+* latch on OTA2's outputs, as in the macro, its strobe parked with the phase. Its
+* decision outputs drive a wire load of their own, not the DAC switches: with
+* them on the DAC lines the clocked transient needs about 25 Newton iterations a
+* time point and runs some 15 times slower (design note OTA2 loop testbench run
+* time), and the held decision sets the same DAC switches.
+xlatch outp outn v1p v1n mode strobe decl decbl en vdd 0 latch
+cwdecl decl 0 20f
+cwdecbl decbl 0 20f
 
 * Hold the latch on one decision, because its inputs are equal at the operating
 * point and .op would find its balanced state or either decision. Each pull-down
