@@ -102,7 +102,7 @@ GENERATED := trim_ladder
 schematics:
 	@for cell in $(GENERATED); do tclsh xschem/gen/$$cell.tcl xschem/$$cell.sch; done
 
-# Compare the model's DC transfer with the transistors at tt (not in CI)
+# Compare the model's DC transfer with the transistors at tt and write its record
 model-dc: build
 	tclsh scripts/model_dc_record.tcl
 

@@ -13,7 +13,7 @@ set inputs {minus_half -0.5 minus_quarter -0.25 zero 0 plus_quarter 0.25 plus_ha
 set commit [exec git rev-parse --short HEAD]
 set dirty [expr {[exec git status --porcelain --untracked-files=no] ne ""}]
 puts "model_dc record: tt on $commit"
-set status [catch {exec signoff sim sweeps/model_dc.toml model_dc --corner tt --out $out >@stdout 2>@stderr} message]
+set status [catch {exec signoff sim signoff/abetrim.toml model_dc --corner tt --out $out >@stdout 2>@stderr} message]
 if {$status} {
     puts "signoff sim ended with an error, recording what ran: $message"
 }

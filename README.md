@@ -32,8 +32,8 @@ The trim core is simulated from its extracted layout (capacitance only) and ever
 | ota1_ugf_shift (%) | at most 5 | 0.36 | 1.50 | 0.58 | 0.23 | CI |
 | ota1_pm_shift (%) | at most 5 | 0.16 | 0.27 | 0.12 | 0.15 | CI |
 | ota1_cm_pm (deg) | at least 45 | 83.5 | 80.9 | 82.4 | 85.1 | CI |
-| ota2_pm (deg) | at least 60 | 90.6 | 90.4 | | 90.3 | 1 |
-| ota2_cm_pm (deg) | at least 45 | 80.8 | 79.5 | | 82.0 | 1 |
+| ota2_pm (deg) | at least 60 | 90.56 | 90.38 | 91.15 | 90.26 | 1 |
+| ota2_cm_pm (deg) | at least 45 | 81.00 | 79.73 | 80.23 | 82.14 | 1 |
 | trim_range (mV) | at least 18 | 23.69 | 27.87 | 27.30 | 19.70 | CI |
 | untrimmed_sigma (mV, 30 samples, stretch) | at most 3 | 2.48 | | | | CI |
 | trimmed_offset (mV, worst of 8 samples) | at most 1 | 0.226 | 0.382 | 0.619 | 0.317 | CI |
@@ -41,7 +41,7 @@ The trim core is simulated from its extracted layout (capacitance only) and ever
 | model_sndr, model_sndr_stretch (dB, model) | at least 54, stretch 57 | | | 58.44 | | CI, 2 |
 | model_agreement (% FS, model against transistors) | at most 0.5 | 0.266 | | | | 3 |
 
-1. `ota2_loop` does not finish within its 30 minutes on this state, in the CI run or by hand (design note OTA2 loop testbench run time). The figures are those of `signoff sim signoff/abetrim.toml ota2_loop --corner tt` on commit 0182e0a and of the CI run of commit ac4a25c at ss_cold and ff_cold, before OTA1's sink bias changed.
+1. `signoff sim signoff/abetrim.toml ota2_loop --corner CORNER -j 1` at each corner on commit cc9e7db, where the fixture's latch first drove a wire load of its own (design note OTA2 loop testbench run time).
 2. The model's parameters come from decks of the extracted trim core and the other schematics at ss_hot. Without the thermal noise of the .noise estimate (222 uV rms a clock at the input) the model gives 58.41 dB in the CI run, so at this level the quantization noise and the loop's own errors set the SNDR.
 3. `make model-dc` on commit f9180cc, outside CI; its record is `doc/model_dc.md`.
 
@@ -57,7 +57,7 @@ You need a machine with the SKY130 kit under `$PDK_ROOT`, ngspice 45 with d_cosi
 | `make layout` | Draws the trim core in Magic into `build/layout/trimcore.gds` (part of `make build`); `make layout-plot` renews its picture in `doc/` |
 | `make plots` | Draws the datasheet's plots with gnuplot: the trimmed offset from the folders of trim runs given in `TRIM_RUNS`, and the model's spectrum from the model run folder given in `MODEL_RUN` |
 | `make test` | Builds, runs the unit tests and the logic bench, runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` |
-| `make model-dc` | Runs `model_dc` at tt outside CI and writes its record to `doc/model_dc.md` |
+| `make model-dc` | Runs `model_dc` at tt alone and writes its record to `doc/model_dc.md` |
 | `make crossings` | Runs each block's shortest testbench at the four crossings of the corner ranges, outside CI (see the guide Corner crossings) |
 
 CI (`.ci/run`) installs what it needs and calls `make test`.
@@ -72,7 +72,7 @@ The times below come from the CI run of commit c26ac77 on 8 cores, with nothing 
 |---|---|---|
 | `modulator` | 1, then 2 | 42 to 46 min at tt, ss_cold and ss_hot, 64 min at ff_cold |
 | `ota1_loop` | 1 | 15 to 23 min |
-| `ota2_loop` | 1 | does not finish in 30 min (design note OTA2 loop testbench run time) |
+| `ota2_loop` | 1 | about 1 min, by hand on commit cc9e7db |
 | `trim` | 1 | 7 to 10 min a sample, 32 samples |
 | `trim_range` | 1 | about 40 s a sample, 30 samples at tt |
 | `model` | up to 5 | about 5 min at ss_hot, and once more for its planted fault |
@@ -92,7 +92,7 @@ Each transient starts with `en` low and runs the production sequence of the macr
 | `startup` | `en` rises with every CMFB capacitor uncharged | startup |
 | `latch_threshold` | The latch alone through real source impedances, with an up and down ramp of its input on each path and a 1 mV decision either side of the threshold, after a first stretch with `en` low. The `trim` bench runs it at each corner and sample, and the crossings configuration lists it as a bench | none of its own (prints latch_threshold_mv, latch_hysteresis_mv, trim_threshold_mv, latch_idd_ua, latch_off_ua, strobe_delay_ns) |
 | `model` | Short decks of the blocks at ss_hot give the real-number model its parameters: the capacitors of `sc1` and `sc2` from an AC deck of the simulated netlist, each OTA in its `ota1_loop` or `ota2_loop` fixture parked in the integrating phase (loop gain at 1 kHz, crossover, charge packets each way for slew and swing, and .noise of the output), the `latch_threshold` deck, and OTA1's offset at code 64 from the trim core's deck. The model then converts a -6 dBFS tone at bin 67 for 16384 clocks, once with the thermal noise of the .noise estimate and once without it, and the SNDR comes from a Hann-windowed FFT in Tcl | model_sndr, model_sndr_stretch |
-| `model_dc` | Outside CI (`make model-dc`, `sweeps/model_dc.toml`): the search of `trim` on the nominal die at tt, then five modulator decks at -0.5, -0.25, 0, +0.25 and +0.5 FS that run at the same time with the found code on the static pins, the parameter decks of `model` at that code, and the model at the same inputs. Both views take the 256-clock triangular average after 32 settling clocks | model_agreement |
+| `model_dc` | The search of `trim` on the nominal die at tt, then five modulator decks at -0.5, -0.25, 0, +0.25 and +0.5 FS that run at the same time with the found code on the static pins, the parameter decks of `model` at that code, and the model at the same inputs. Both views take the 256-clock triangular average after 32 settling clocks | model_agreement |
 | `logic` | Icarus bench of the trim search around the real-number trim path (OTA1 open loop with the ladder's section weights, and the latch in trim mode), with forced wrong decisions, and a reset test | logic_bench, logic_reset |
 | `flow` | Stock OpenROAD flow on sky130hd at slow and fast corners with 5 % derate | logic_routed, logic_setup_slack, logic_hold_slack |
 
