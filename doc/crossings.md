@@ -31,7 +31,7 @@ The configuration `sweeps/crossings.toml` includes `signoff/abetrim.toml`, adds 
 
 ## Results
 
-The runs below were made on commit b576172 (the commit that added the latch and clock generator benches to the crossings). Run A is the first command of `make crossings`, stopped once `ota1_loop` and `ota2_loop` had finished, and run B repeats it for the other four testbenches. Run C is the second command. Run D repeats the start-up at ff_rc_high alone.
+The runs below were made on commit b576172 (the commit that added the latch and clock generator benches to the crossings). Run A is the first command of `make crossings`, stopped once `ota1_loop` and `ota2_loop` had finished, and run B repeats it for the other four testbenches. Run C is the second command. Run D repeats the start-up at ff_rc_high alone. Run E repeats `ota2_loop` on commit c822522, after its latch was given a wire load of its own (design note OTA2 loop testbench run time).
 
 | Run | Command | Wall time |
 |---|---|---|
@@ -39,6 +39,7 @@ The runs below were made on commit b576172 (the commit that added the latch and 
 | B | `signoff sim sweeps/crossings.toml trim_range startup latch_threshold clockgen --corner ss_cold_hv,ff_hot_lv,ff_rc_high,ss_rc_low --samples 0 -j 2` | 49 min |
 | C | `signoff sim sweeps/crossings.toml ota1_loop --corner ss_cold_hv,ff_hot_lv,ff_rc_high,ss_rc_low --samples 0 --schematic -j 2` | 16 min |
 | D | `signoff sim sweeps/crossings.toml startup --corner ff_rc_high --samples 0 -j 1` | 30 min, stopped at the time-out |
+| E | `signoff sim sweeps/crossings.toml ota2_loop --corner ss_cold_hv,ff_hot_lv,ff_rc_high,ss_rc_low --samples 0 -j 1` | 5 min |
 
 The margin is the distance from the row's limit, positive where the row is met. A figure marked "no row" is printed for the record only (untrimmed_mv is judged only as the sigma of 30 samples). Names and units are those that the testbench prints, and cm0 is the output common-mode error of `trim_range` at code 0.
 
@@ -89,22 +90,22 @@ The margin is the distance from the row's limit, positive where the row is met. 
 | `ota1_loop` | ss_rc_low | pm_shift_pct | 0.0494 % | ota1_pm_shift, at most 5 | 4.951 % | schematic | C |
 | `ota1_loop` | ss_rc_low | cm_pm_deg | 87.16 deg | ota1_cm_pm, at least 45 | 42.16 deg | schematic | C |
 | `ota1_loop` | ss_rc_low | tail_vsd_v | 0.689 V | no row |  | schematic | C |
-| `ota2_loop` | ss_cold_hv | ugf_mhz | 92.91 MHz | no row |  | schematic | A |
-| `ota2_loop` | ss_cold_hv | pm_deg | 90.62 deg | ota2_pm, at least 60 | 30.62 deg | schematic | A |
-| `ota2_loop` | ss_cold_hv | cm_pm_deg | 79.27 deg | ota2_cm_pm, at least 45 | 34.27 deg | schematic | A |
-| `ota2_loop` | ss_cold_hv | tail_headroom_v | 0.532 V | no row |  | schematic | A |
-| `ota2_loop` | ff_hot_lv | ugf_mhz | 84.91 MHz | no row |  | schematic | A |
-| `ota2_loop` | ff_hot_lv | pm_deg | 93.74 deg | ota2_pm, at least 60 | 33.74 deg | schematic | A |
-| `ota2_loop` | ff_hot_lv | cm_pm_deg | 84.50 deg | ota2_cm_pm, at least 45 | 39.50 deg | schematic | A |
-| `ota2_loop` | ff_hot_lv | tail_headroom_v | 0.342 V | no row |  | schematic | A |
-| `ota2_loop` | ff_rc_high | ugf_mhz | 83.77 MHz | no row |  | schematic | A |
-| `ota2_loop` | ff_rc_high | pm_deg | 89.60 deg | ota2_pm, at least 60 | 29.60 deg | schematic | A |
-| `ota2_loop` | ff_rc_high | cm_pm_deg | 81.08 deg | ota2_cm_pm, at least 45 | 36.08 deg | schematic | A |
-| `ota2_loop` | ff_rc_high | tail_headroom_v | 0.67 V | no row |  | schematic | A |
-| `ota2_loop` | ss_rc_low | ugf_mhz | 115.9 MHz | no row |  | schematic | A |
-| `ota2_loop` | ss_rc_low | pm_deg | 92.18 deg | ota2_pm, at least 60 | 32.18 deg | schematic | A |
-| `ota2_loop` | ss_rc_low | cm_pm_deg | 82.36 deg | ota2_cm_pm, at least 45 | 37.36 deg | schematic | A |
-| `ota2_loop` | ss_rc_low | tail_headroom_v | 0.254 V | no row |  | schematic | A |
+| `ota2_loop` | ss_cold_hv | ugf_mhz | 92.9 MHz | no row |  | schematic | E |
+| `ota2_loop` | ss_cold_hv | pm_deg | 90.67 deg | ota2_pm, at least 60 | 30.67 deg | schematic | E |
+| `ota2_loop` | ss_cold_hv | cm_pm_deg | 79.46 deg | ota2_cm_pm, at least 45 | 34.46 deg | schematic | E |
+| `ota2_loop` | ss_cold_hv | tail_headroom_v | 0.532 V | no row |  | schematic | E |
+| `ota2_loop` | ff_hot_lv | ugf_mhz | 84.93 MHz | no row |  | schematic | E |
+| `ota2_loop` | ff_hot_lv | pm_deg | 93.73 deg | ota2_pm, at least 60 | 33.73 deg | schematic | E |
+| `ota2_loop` | ff_hot_lv | cm_pm_deg | 84.61 deg | ota2_cm_pm, at least 45 | 39.61 deg | schematic | E |
+| `ota2_loop` | ff_hot_lv | tail_headroom_v | 0.342 V | no row |  | schematic | E |
+| `ota2_loop` | ff_rc_high | ugf_mhz | 83.76 MHz | no row |  | schematic | E |
+| `ota2_loop` | ff_rc_high | pm_deg | 89.60 deg | ota2_pm, at least 60 | 29.60 deg | schematic | E |
+| `ota2_loop` | ff_rc_high | cm_pm_deg | 81.27 deg | ota2_cm_pm, at least 45 | 36.27 deg | schematic | E |
+| `ota2_loop` | ff_rc_high | tail_headroom_v | 0.67 V | no row |  | schematic | E |
+| `ota2_loop` | ss_rc_low | ugf_mhz | 115.9 MHz | no row |  | schematic | E |
+| `ota2_loop` | ss_rc_low | pm_deg | 92.18 deg | ota2_pm, at least 60 | 32.18 deg | schematic | E |
+| `ota2_loop` | ss_rc_low | cm_pm_deg | 82.49 deg | ota2_cm_pm, at least 45 | 37.49 deg | schematic | E |
+| `ota2_loop` | ss_rc_low | tail_headroom_v | 0.254 V | no row |  | schematic | E |
 | `startup` | ss_cold_hv | settle_us | 0.783 us | startup, at most 5 | 4.217 us | extracted core | B |
 | `startup` | ss_cold_hv | core_start_us | 0.00893 us | no row |  | extracted core | B |
 | `startup` | ff_hot_lv | settle_us | none: integrator 1 still 47.3 mV from vcm at 8 us | startup, at most 5 | miss | extracted core | B |
@@ -173,6 +174,7 @@ The times are those of each run of one testbench at one crossing, one core each,
 | `ota1_loop`, extracted core | 847 s | 873 s | 748 s | 722 s | A |
 | `ota1_loop`, schematic | 399 s | 479 s | 509 s | 505 s | C |
 | `ota2_loop` | 158 s | 147 s | 173 s | 95 s | A |
+| `ota2_loop`, four crossings in one run | 315 s in all | | | | E |
 | `startup` | 1249 s | 917 s | over 1800 s (B and D) | 914 s | B, D |
 | `latch_threshold` | 64 s | 45 s | 62 s | 47 s | B |
 | `clockgen` | 102 s | 92 s | 101 s | 66 s | B |
