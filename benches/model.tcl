@@ -29,12 +29,12 @@ if {[catch {modelbench::measure $work $code} parameters]} {
     give_up $parameters
 }
 
-# Run a -6 dBFS tone with the thermal noise, then without it
+# Run a -6 dBFS tone with the thermal and latch noise, then without either
 if {[catch {
     set image [modelbench::compile $work]
     set noisy [modelbench::run_model $work $image tone $parameters \
         +samples=$samples +tone=$tone +amplitude=$amplitude +seed=1]
-    set quiet [modelbench::run_model $work $image tone_noiseless [dict replace $parameters noise1 0.0] \
+    set quiet [modelbench::run_model $work $image tone_noiseless [dict replace $parameters noise1 0.0 noise_latch 0.0] \
         +samples=$samples +tone=$tone +amplitude=$amplitude +seed=1]
     set sndr [dict get [spectrum::sndr $noisy $osr $tone] sndr_db]
     set sndrQuiet [dict get [spectrum::sndr $quiet $osr $tone] sndr_db]
@@ -43,7 +43,9 @@ if {[catch {
 }
 
 puts "The thermal noise is a .noise estimate: kT/C of Cs1 and OTA1's output noise in its integrating phase."
-puts "The latch noise is not estimated and is set to zero."
+puts "The latch noise is a .noise estimate: the preamplifier's output noise over 1 kHz to 10 GHz with the strobe low,"
+puts "and the StrongARM core's input pair noise over its window before regeneration, both taken back by the preamplifier gain."
 puts [format "input_noise_uv = %.4g" [expr {1e6 * [dict get $parameters noise1]}]]
+puts [format "latch_noise_uv = %.4g" [expr {1e6 * [dict get $parameters noise_latch]}]]
 puts [format "sndr_noiseless_db = %.4f" $sndrQuiet]
 puts [format "sndr_db = %.4f" $sndr]

@@ -58,9 +58,10 @@ alter vc2hold dc = $&const.dvdd_level
 alter vc2bhold dc = $&const.dvdd_low
 alter venhold dc = $&const.dvdd_level
 op
-let cm_error_v = (v(outp) + v(outn))/2 - v(vcm)
+let output_cm_v = (v(outp) + v(outn))/2
+let cm_error_v = output_cm_v - v(vcm)
 let input_v = v(inp) - v(inn)
-print cm_error_v input_v
+print output_cm_v cm_error_v input_v
 
 * differential loop gain by voltage and current injection
 alter vinjp ac = 0.5
@@ -160,6 +161,13 @@ proc modelbench::parameters {work header netlist levels code temp vdd} {
 
     set logs [decks::run $work {capacitors ota1 ota2 latch hold}]
 
+    # Latch noise with its inputs at OTA2's output common mode, once OTA2 has given it
+    set common [trimfig::figure [dict get $logs ota2] output_cm_v]
+    set body [decks::read_file [file join $root benches latch_noise.sp]]
+    decks::write $work latch_noise [decks::compose $body $header $netlist $levels \
+        [list [format ".param input_cm=%.6g" $common]]] ""
+    dict set logs latch_noise [dict get [decks::run $work latch_noise] latch_noise]
+
     # Read the figures of each deck
     set parameters [dict create]
     set log [dict get $logs capacitors]
@@ -191,7 +199,13 @@ proc modelbench::parameters {work header netlist levels code temp vdd} {
     dict with parameters {
         dict set parameters noise1 [modelfig::input_noise $cs1 $ci1 $cg [dict get $noise ota1] $temp]
     }
-    dict set parameters noise_latch 0.0
+    set log [dict get $logs latch_noise]
+    set core [modelfig::core_noise [expr {[trimfig::figure $log core_gm_integral_ff] * 1e-15}] $temp]
+    set output [expr {[trimfig::figure $log preamp_noise_uv] * 1e-6}]
+    set gain [trimfig::figure $log preamp_gain]
+    dict set parameters noise_latch [modelfig::latch_noise $output $core $gain]
+    puts [format "latch noise at its inputs (.noise estimate): preamplifier %.4g uV, core %.4g uV, gain %.4g" \
+        [expr {1e6 * $output / $gain}] [expr {1e6 * $core / $gain}] $gain]
     return $parameters
 }
 

@@ -4,6 +4,9 @@ package require Tcl 8.6
 
 namespace eval modelfig {
     variable boltzmann 1.380649e-23
+    # The core pair's channel noise factor is taken as 1, above the long-channel
+    # 2/3, because its 0.5 um devices sit near velocity saturation at the strobe.
+    variable gamma 1.0
 }
 
 proc modelfig::fail {message} {
@@ -91,6 +94,39 @@ proc modelfig::input_noise {sampling integrating resonator output_rms temp} {
     set input [expr {$sampling + $resonator}]
     set referral [expr {$integrating * $input / (($input + $integrating) * $sampling)}]
     return [expr {sqrt($ktc + pow($output_rms * $referral, 2))}]
+}
+
+proc modelfig::positive_numbers {args} {
+    foreach {name value} $args {
+        if {![string is double -strict $value] || $value <= 0} {
+            fail "$name must be a positive number: $value"
+        }
+    }
+}
+
+# Input-referred noise of the StrongARM core at its own inputs, V rms. Each
+# input device's channel noise is integrated on its output node over the
+# window before regeneration, so the charge error against the signal charge
+# gives 4 k T gamma over the integral of gm (F) across the window.
+proc modelfig::core_noise {gm_integral temp} {
+    variable boltzmann
+    variable gamma
+    positive_numbers "gm integral" $gm_integral
+    if {![string is double -strict $temp] || $temp <= -273.15} {
+        fail "temperature is not a number above absolute zero: $temp"
+    }
+    return [expr {sqrt(4.0 * $boltzmann * ($temp + 273.15) * $gamma / $gm_integral)}]
+}
+
+# Latch noise at its inputs per decision, V rms: the preamplifier's output
+# noise and the core's own noise both sit at the core inputs, so both are
+# taken back by the preamplifier gain.
+proc modelfig::latch_noise {output_rms core_rms gain} {
+    positive_numbers "preamplifier output noise" $output_rms "preamplifier gain" $gain
+    if {![string is double -strict $core_rms] || $core_rms < 0} {
+        fail "core noise must be a number of at least zero: $core_rms"
+    }
+    return [expr {hypot($output_rms, $core_rms) / $gain}]
 }
 
 # Write model parameters as plusargs, one per line

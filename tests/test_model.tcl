@@ -51,6 +51,11 @@ test clipping {an integrator swing far below the signal's lowers the SNDR} -body
     expr {$sndr < 50}
 } -result 1
 
+test latch-noise {a latch noise of 0.3 V rms a decision lowers the SNDR below 50 dB} -body {
+    set sndr [dict get [spectrum::sndr [run +samples=16384 +tone=67 +noise_latch=0.3] 32 67] sndr_db]
+    expr {$sndr < 50}
+} -result 1
+
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)
 cleanupTests

@@ -84,6 +84,52 @@ test noise-bad {a negative output noise fails} -body {
     modelfig::input_noise 0.5e-12 2e-12 0 -1 27
 } -returnCodes error -result {noise inputs must be positive}
 
+# core_noise
+test core-known {1 mS over 1 ns at 27 C is 128.7 uV} -body {
+    format %.1f [expr {1e6 * [modelfig::core_noise 1e-12 27]}]
+} -result 128.7
+
+test core-doubled {twice the gm integral takes the noise down by the square root of 2} -body {
+    format %.1f [expr {1e6 * [modelfig::core_noise 2e-12 27]}]
+} -result 91.0
+
+test core-hot {the same integral at 85 C is 140.6 uV} -body {
+    format %.1f [expr {1e6 * [modelfig::core_noise 1e-12 85]}]
+} -result 140.6
+
+test core-zero {a window without gm fails} -body {
+    modelfig::core_noise 0 27
+} -returnCodes error -result {gm integral must be a positive number: 0}
+
+test core-garbled {a gm integral that is no number fails} -body {
+    modelfig::core_noise 4e-13x 27
+} -returnCodes error -result {gm integral must be a positive number: 4e-13x}
+
+# latch_noise
+test latch-known {3 mV of output noise and 4 mV of core noise over a gain of 10 is 500 uV} -body {
+    format %.1f [expr {1e6 * [modelfig::latch_noise 3e-3 4e-3 10]}]
+} -result 500.0
+
+test latch-preamp-only {1 mV of output noise over a gain of 10.5 is 95.2 uV} -body {
+    format %.1f [expr {1e6 * [modelfig::latch_noise 1e-3 0 10.5]}]
+} -result 95.2
+
+test latch-order {output and core noise add alike in either order} -body {
+    expr {[modelfig::latch_noise 4e-3 3e-3 10] == [modelfig::latch_noise 3e-3 4e-3 10]}
+} -result 1
+
+test latch-no-gain {a zero gain fails} -body {
+    modelfig::latch_noise 1e-3 0 0
+} -returnCodes error -result {preamplifier gain must be a positive number: 0}
+
+test latch-missing {a missing output noise fails} -body {
+    modelfig::latch_noise {} 0 10
+} -returnCodes error -result {preamplifier output noise must be a positive number: }
+
+test latch-negative-core {a negative core noise fails} -body {
+    modelfig::latch_noise 1e-3 -1e-4 10
+} -returnCodes error -result {core noise must be a number of at least zero: -1e-4}
+
 # plusargs
 test plusargs-written {each parameter becomes one plusarg} -body {
     modelfig::plusargs {cs1 5e-13 gain1 1250}
