@@ -55,7 +55,7 @@ You need a machine with the SKY130 kit under `$PDK_ROOT`, ngspice 45 with d_cosi
 |---|---|
 | `make` | Netlists the leaf schematics, compiles the trim logic for ngspice and runs the whole modulator at the typical corner |
 | `make layout` | Draws the trim core in Magic into `build/layout/trimcore.gds` (part of `make build`); `make layout-plot` renews its picture in `doc/` |
-| `make plots` | Draws the datasheet's plots with gnuplot: the trimmed offset from the folders of trim runs given in `TRIM_RUNS`, and the model's spectrum from the model run folder given in `MODEL_RUN` |
+| `make plots` | Draws the datasheet's plots with gnuplot from bench run folders: the trimmed offset (`TRIM_RUNS`), the model's spectrum (`MODEL_RUN`), the DC transfer of transistors and model (`MODEL_DC_RUN`), OTA1's loop gain on the schematic and the extracted core (`LOOP_SCHEMATIC_RUN`, `LOOP_EXTRACTED_RUN`) and the search's trial code (`SEARCH_RUN`) |
 | `make test` | Builds, runs the unit tests and the logic bench, runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make model-dc` | Runs `model_dc` at tt alone and writes its record to `doc/model_dc.md` |
 | `make crossings` | Runs each block's shortest testbench at the four crossings of the corner ranges, outside CI (see the guide Corner crossings) |
@@ -91,7 +91,7 @@ Each transient starts with `en` low and runs the production sequence of the macr
 | `trim` | Five decks of one mismatch sample. The search deck runs the production search at 27 C and 1.8 V, with trim_en 30 clocks after `en`, and holds integrator 2 as its load only (the `sc2` leaf, OTA2 left out). Decks of the trim core and bias then hold the found code on the static pins and read OTA1's offset in a unity-gain fixture, at 27 C and 1.8 V (the residual) and at the corner. The `latch_threshold` deck reads the latch alone at the corner, and a small AC deck measures Cg/Cs1 from the capacitors of `sc1` in the simulated netlist. The figure is OTA1's offset times 1 + Cg/Cs1, less Cg/Cs1 times the latch threshold | trimmed_offset |
 | `startup` | `en` rises with every CMFB capacitor uncharged | startup |
 | `latch_threshold` | The latch alone through real source impedances, with an up and down ramp of its input on each path and a 1 mV decision either side of the threshold, after a first stretch with `en` low. The `trim` bench runs it at each corner and sample, and the crossings configuration lists it as a bench | none of its own (prints latch_threshold_mv, latch_hysteresis_mv, trim_threshold_mv, latch_idd_ua, latch_off_ua, strobe_delay_ns) |
-| `model` | Short decks of the blocks at ss_hot give the real-number model its parameters: the capacitors of `sc1` and `sc2` from an AC deck of the simulated netlist, each OTA in its `ota1_loop` or `ota2_loop` fixture parked in the integrating phase (loop gain at 1 kHz, crossover, charge packets each way for slew and swing, and .noise of the output), the `latch_threshold` deck, and OTA1's offset at code 64 from the trim core's deck. The model then converts a -6 dBFS tone at bin 67 for 16384 clocks, once with the thermal noise of the .noise estimate and once without it, and the SNDR comes from a Hann-windowed FFT in Tcl | model_sndr, model_sndr_stretch |
+| `model` | Short decks of the blocks at ss_hot give the real-number model its parameters: the capacitors of `sc1` and `sc2` from an AC deck of the simulated netlist, each OTA in its `ota1_loop` or `ota2_loop` fixture parked in the integrating phase (loop gain at 1 kHz, crossover, charge packets each way for slew and swing, and .noise of the output), the `latch_threshold` deck, a `latch_noise` deck (.noise of the latch leaf with its inputs at OTA2's output common mode and the strobe low, and the StrongARM core's share over its window before regeneration), and OTA1's offset at code 64 from the trim core's deck. The model then converts a -6 dBFS tone at bin 67 for 16384 clocks, once with the thermal and latch noise of the .noise estimates and once without either, and the SNDR comes from a Hann-windowed FFT in Tcl | model_sndr, model_sndr_stretch |
 | `model_dc` | The search of `trim` on the nominal die at tt, then five modulator decks at -0.5, -0.25, 0, +0.25 and +0.5 FS that run at the same time with the found code on the static pins, the parameter decks of `model` at that code, and the model at the same inputs. Both views take the 256-clock triangular average after 32 settling clocks | model_agreement |
 | `logic` | Icarus bench of the trim search around the real-number trim path (OTA1 open loop with the ladder's section weights, and the latch in trim mode), with forced wrong decisions, and a reset test | logic_bench, logic_reset |
 | `flow` | Stock OpenROAD flow on sky130hd at slow and fast corners with 5 % derate | logic_routed, logic_setup_slack, logic_hold_slack |
@@ -106,7 +106,7 @@ Each transient starts with `en` low and runs the production sequence of the macr
 | `rtl/` | `trim_search.sv`, the trim search |
 | `model/` | `abetrim.sv`, the real-number model of the modulator, its testbench, which writes the bitstream of a coherent tone or a DC input, and `trim_path.sv`, OTA1 open loop with the ladder and the latch, which drives the trim search's Icarus bench |
 | `benches/` | ngspice testbenches, run by `signoff` |
-| `scripts/` | Measurement code (the bitstream's triangular average, the trim bench figures, the output spectrum and SNDR, the model's parameters), the writer of the macro levels and the deck runner of the command benches, and the plot scripts |
+| `scripts/` | Measurement code (the bitstream's triangular average, the trim bench figures, the output spectrum and SNDR, the model's parameters, the curves read from bench output), the writer of the macro levels and the deck runner of the command benches, and the plot scripts |
 | `tests/` | Unit tests, the logic testbench, test cases and planted faults |
 | `signoff/` | The configuration, the locked limits and the pending list |
 | `doc/` | Datasheet, design review table, trim budget, crossing table and design notes |

@@ -155,7 +155,7 @@ The margin is the distance from the row's limit, positive where the row is met. 
 Every miss at the crossings has one of two causes.
 
 - OTA1's output common mode sits up to 48 mV above vcm at the hot, low-resistance crossings on the extracted core, and 20.06 mV above it at ff_hot_lv on the schematic. `ota1_loop` refuses an operating point more than 20 mV from vcm and gives none of the OTA1 rows, and `startup` waits in vain for integrator 1 to enter its 20 mV band. The trim ladder takes a fixed current from the reference, while the OTA's folding nodes follow the constant-gm bias. The current that the sinks must carry is therefore a share of the replica current that changes with the corner, while vbn sets a fixed share, and the extracted wiring of the CMFB sense nodes doubles the error at the output. The same error (29.4 mV) stops `ota1_loop` at ff_cold, one of the CI corners. No fix within one leaf was found. The design note OTA1 output common mode at hot, low-resistance corners gives the figures and the candidate fixes. OTA1 now has a sink bias of its own (design note OTA1 output common mode). On the extracted core `ota1_loop` then gives every OTA1 row at ff_hot_lv (UGF 149.4 MHz, PM 89.0 deg, CMFB PM 90.1 deg) and at ss_rc_low (199.7 MHz, 87.0 deg, 87.0 deg), and `startup` settles in 0.793 and 0.844 us there (commits c260cf9 to 16f3a9e). The other two crossings were not run again on this design.
-- `startup` at ff_rc_high did not finish within the 30 minutes that a run may take, in run B or in run D. At ff_rc_high the clock generator alone needed 110,530 iterations over its 2 us run against 17,153 to 22,918 at the other crossings (`clockgen`, run B), which is the cost of fast devices at -40 C that the design note Run time at ff_cold describes. The runs shared the machine with other jobs (load average 8 to 14 on 8 cores).
+- `startup` at ff_rc_high did not finish within the 30 minutes that a run may take, in run B or in run D. At ff_rc_high the clock generator alone needed 110,530 iterations over its 2 us run against 17,153 to 22,918 at the other crossings (`clockgen`, run B), because Newton fails to converge on the ff nfet model at -40 C (L 0.15 um, W 0.84 um and up) where such devices drive a few femtofarads after each clock edge (design note Clock generator run time at ff_rc_high). The runs shared the machine with other jobs (load average 8 to 14 on 8 cores).
 
 ## Other findings
 
