@@ -215,6 +215,18 @@ foreach phase 1 2
     let loop = (tv*ti - 1)/(tv + ti + 2)
     let loop_db = db(loop)
     let loop_phase = 180/pi*cph(loop)
+
+    * keep the curve of mid code in the integrating phase for the datasheet
+    if $phase = 2
+      if $code = 64
+        set wr_singlescale
+        set wr_vecnames
+        wrdata loop_gain.txt loop_db loop_phase
+        unset wr_singlescale
+        unset wr_vecnames
+      end
+    end
+
     meas ac ugf when loop_db=0 fall=1
     meas ac phase_at_ugf find loop_phase at=ugf
     let const.ugfs[run] = ugf
