@@ -86,6 +86,7 @@ cwoutn outn vss 10f
 .control
 set num_threads=1
 save v(xdut.v1p) v(xdut.v1n) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(done) v(trim_en)
++ v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5) v(xdut.b6) v(xdut.b7)
 tran 1n 7.25u
 
 * code read by the tester
@@ -101,6 +102,12 @@ let trim_code = 64 * (rv1 gt 0.85) + 32 * (rv2 gt 0.85) + 16 * (rv3 gt 0.85) + 8
 let done_read = done_v gt 0.85
 
 print trim_code done_read
+
+* write the trial code on the ladder for the datasheet, on a 1 ns grid to keep the file small
+set wr_singlescale
+set wr_vecnames
+linearize v(trim_en) v(done) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5) v(xdut.b6) v(xdut.b7)
+wrdata search_code.txt v(trim_en) v(done) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5) v(xdut.b6) v(xdut.b7)
 .endc
 
 .end
