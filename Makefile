@@ -48,14 +48,20 @@ doc/trimcore_layout.png: build/layout/trimcore.gds scripts/plot_layout.py
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@
 
 # Draw the datasheet's plots from bench runs (TRIM_RUNS: spec folders of signoff sim;
-# MODEL_RUN: a model run at ss_hot)
+# MODEL_RUN: a model run at ss_hot; LOOP_*_RUN: ota1_loop runs at tt, on the schematic
+# and on the extracted core; SEARCH_RUN: a trim run at tt on the nominal die)
 TRIM_RUNS ?= build/signoff/abetrim.sim.trim/spec
 MODEL_RUN ?= build/signoff/abetrim.sim.model/spec/model/ss_hot
 MODEL_DC_RUN ?= build/signoff/model-dc/spec/model_dc/tt
+LOOP_SCHEMATIC_RUN ?= build/signoff/plots-loop-schematic/spec/ota1_loop/tt
+LOOP_EXTRACTED_RUN ?= build/signoff/plots-loop-extracted/spec/ota1_loop/tt
+SEARCH_RUN ?= build/signoff/plots-search/spec/trim/tt
 plots:
 	tclsh scripts/plot_trim.tcl doc/plots/trimmed_offset.png $(TRIM_RUNS)
 	tclsh scripts/plot_spectrum.tcl doc/plots/model_spectrum.png $(MODEL_RUN)/tone.txt "Model at ss_hot, -6 dBFS tone at 81.8 kHz, 16384 clocks"
 	tclsh scripts/plot_dc.tcl doc/plots/dc_transfer.png $(MODEL_DC_RUN)/command.log
+	tclsh scripts/plot_loop.tcl doc/plots/ota1_loop_gain.png $(LOOP_SCHEMATIC_RUN) $(LOOP_EXTRACTED_RUN)
+	tclsh scripts/plot_search.tcl doc/plots/trim_search.png $(SEARCH_RUN)
 
 # Run the whole modulator at the typical corner
 modulator: build
@@ -78,6 +84,7 @@ unit-test:
 	tclsh tests/test_spectrum.tcl
 	tclsh tests/test_model.tcl
 	tclsh tests/test_model_figures.tcl
+	tclsh tests/test_curves.tcl
 
 # Run every configuration whole; only SIGNOFF PASS is signed off
 signoff: build
