@@ -95,6 +95,14 @@ DC transfer of the transistors and the model at tt, as the bitstream average les
 
 ![DC transfer](plots/dc_transfer.png)
 
+OTA1's differential loop gain at tt with code 64 in the integrating phase (phase 2), with the trim core as its schematic and as its extracted layout (capacitance only). The bias and integrator 1's switches and capacitors are schematics in both views. The dotted lines mark each view's unity-gain frequency, and the labels give the phase margin there. These agree with the bench's own figures for this configuration (198.3 MHz and 96.3 deg on the schematic, 167.5 MHz and 94.4 deg extracted). The worst phase margin over codes and phases is in phase 1, which the table gives. The runs are `signoff sim signoff/abetrim.toml ota1_loop --corner tt -j 1 --out build/signoff/plots-loop-extracted` and the same with `--schematic --out build/signoff/plots-loop-schematic`, on commit 96f09b4. `make plots LOOP_SCHEMATIC_RUN=... LOOP_EXTRACTED_RUN=...` draws it from the two run folders (`scripts/plot_loop.tcl`).
+
+![OTA1 loop gain](plots/ota1_loop_gain.png)
+
+Trial code on the ladder during the trim search at tt on the nominal die, at 27 C and 1.8 V, in clocks from the rise of `trim_en`. The view is the extracted trim core with every other block as its schematic. Each step of 16 clocks tries one bit, most significant first, and the search ends on code 58, which the tester reads on `trim_result`. The run is `signoff sim signoff/abetrim.toml trim --corner tt --samples 0 -j 2 --out build/signoff/plots-search` on commit 8040e79, in which `--samples 0` leaves out mismatch. `make plots SEARCH_RUN=...` draws it from the run folder (`scripts/plot_search.tcl`).
+
+![Trim search](plots/trim_search.png)
+
 ## Production trim
 
 1. Power up with `en` and `rst_n` high and `trim_en` low, and run the clock for 100 clocks.
