@@ -31,7 +31,7 @@ The configuration `sweeps/crossings.toml` includes `signoff/abetrim.toml`, adds 
 
 ## Results
 
-The runs below were made on commit b576172 (the commit that added the latch and clock generator benches to the crossings). Run A is the first command of `make crossings`, stopped once `ota1_loop` and `ota2_loop` had finished, and run B repeats it for the other four testbenches. Run C is the second command. Run D repeats the start-up at ff_rc_high alone. Run E repeats `ota2_loop` on commit c822522, after its latch was given a wire load of its own (design note OTA2 loop testbench run time).
+The runs below were made on commit b576172 (the commit that added the latch and clock generator benches to the crossings). Run A is the first command of `make crossings`, stopped once `ota1_loop` and `ota2_loop` had finished, and run B repeats it for the other four testbenches. Run C is the second command. Run D repeats the start-up at ff_rc_high alone. Run E repeats `ota2_loop` on commit c822522, after its latch was given a wire load of its own (design note OTA2 loop testbench run time). Run F repeats `ota1_loop` on the extracted core at ss_cold_hv and ff_rc_high on commit 572da19, with OTA1's own sink bias.
 
 | Run | Command | Wall time |
 |---|---|---|
@@ -40,6 +40,7 @@ The runs below were made on commit b576172 (the commit that added the latch and 
 | C | `signoff sim sweeps/crossings.toml ota1_loop --corner ss_cold_hv,ff_hot_lv,ff_rc_high,ss_rc_low --samples 0 --schematic -j 2` | 16 min |
 | D | `signoff sim sweeps/crossings.toml startup --corner ff_rc_high --samples 0 -j 1` | 30 min, stopped at the time-out |
 | E | `signoff sim sweeps/crossings.toml ota2_loop --corner ss_cold_hv,ff_hot_lv,ff_rc_high,ss_rc_low --samples 0 -j 1` | 5 min |
+| F | `signoff sim sweeps/crossings.toml ota1_loop --corner ss_cold_hv,ff_rc_high --samples 0 -j 2` | 28 min |
 
 The margin is the distance from the row's limit, positive where the row is met. A figure marked "no row" is printed for the record only (untrimmed_mv is judged only as the sigma of 30 samples). Names and units are those that the testbench prints, and cm0 is the output common-mode error of `trim_range` at code 0.
 
@@ -57,19 +58,14 @@ The margin is the distance from the row's limit, positive where the row is met. 
 | `trim_range` | ss_rc_low | range_mv | 21.08 mV | trim_range, at least 18 | 3.080 mV | extracted core | B |
 | `trim_range` | ss_rc_low | untrimmed_mv | 0.778 mV | no row |  | extracted core | B |
 | `trim_range` | ss_rc_low | cm0 | 0.0262 V | no row |  | extracted core | B |
-| `ota1_loop` | ss_cold_hv | ugf_mhz | 160.8 MHz | ota1_ugf, at least 100 | 60.78 MHz | extracted core | A |
-| `ota1_loop` | ss_cold_hv | pm_deg | 85.74 deg | ota1_pm, at least 60 | 25.74 deg | extracted core | A |
-| `ota1_loop` | ss_cold_hv | ugf_shift_pct | 1.322 % | ota1_ugf_shift, at most 5 | 3.678 % | extracted core | A |
-| `ota1_loop` | ss_cold_hv | pm_shift_pct | 0.261 % | ota1_pm_shift, at most 5 | 4.739 % | extracted core | A |
-| `ota1_loop` | ss_cold_hv | cm_pm_deg | 81.08 deg | ota1_cm_pm, at least 45 | 36.08 deg | extracted core | A |
-| `ota1_loop` | ss_cold_hv | tail_vsd_v | 0.772 V | no row |  | extracted core | A |
+| `ota1_loop` | ss_cold_hv | ugf_mhz | 160.9 MHz | ota1_ugf, at least 100 | 60.86 MHz | extracted core | F |
+| `ota1_loop` | ss_cold_hv | pm_deg | 85.74 deg | ota1_pm, at least 60 | 25.74 deg | extracted core | F |
+| `ota1_loop` | ss_cold_hv | ugf_shift_pct | 1.323 % | ota1_ugf_shift, at most 5 | 3.677 % | extracted core | F |
+| `ota1_loop` | ss_cold_hv | pm_shift_pct | 0.320 % | ota1_pm_shift, at most 5 | 4.680 % | extracted core | F |
+| `ota1_loop` | ss_cold_hv | cm_pm_deg | 81.12 deg | ota1_cm_pm, at least 45 | 36.12 deg | extracted core | F |
+| `ota1_loop` | ss_cold_hv | tail_vsd_v | 0.771 V | no row |  | extracted core | F |
+| `ota1_loop` | ff_rc_high | every figure | none: the settling transient of phase 2 at code 64 stopped at 2.17 us (timestep too small at node c1b) | ota1_ugf, ota1_pm, ota1_ugf_shift, ota1_pm_shift, ota1_cm_pm | miss | extracted core | F |
 | `ota1_loop` | ff_hot_lv | every figure | none: output common mode 48.3 mV from vcm at the operating point | ota1_ugf, ota1_pm, ota1_ugf_shift, ota1_pm_shift, ota1_cm_pm | miss | extracted core | A |
-| `ota1_loop` | ff_rc_high | ugf_mhz | 145.0 MHz | ota1_ugf, at least 100 | 44.96 MHz | extracted core | A |
-| `ota1_loop` | ff_rc_high | pm_deg | 85.56 deg | ota1_pm, at least 60 | 25.56 deg | extracted core | A |
-| `ota1_loop` | ff_rc_high | ugf_shift_pct | 0.782 % | ota1_ugf_shift, at most 5 | 4.218 % | extracted core | A |
-| `ota1_loop` | ff_rc_high | pm_shift_pct | 0.142 % | ota1_pm_shift, at most 5 | 4.858 % | extracted core | A |
-| `ota1_loop` | ff_rc_high | cm_pm_deg | 84.21 deg | ota1_cm_pm, at least 45 | 39.21 deg | extracted core | A |
-| `ota1_loop` | ff_rc_high | tail_vsd_v | 0.938 V | no row |  | extracted core | A |
 | `ota1_loop` | ss_rc_low | every figure | none: output common mode 26.9 mV from vcm at the operating point | ota1_ugf, ota1_pm, ota1_ugf_shift, ota1_pm_shift, ota1_cm_pm | miss | extracted core | A |
 | `ota1_loop` | ss_cold_hv | ugf_mhz | 185.9 MHz | ota1_ugf, at least 100 | 85.85 MHz | schematic | C |
 | `ota1_loop` | ss_cold_hv | pm_deg | 89.31 deg | ota1_pm, at least 60 | 29.31 deg | schematic | C |
@@ -154,7 +150,7 @@ The margin is the distance from the row's limit, positive where the row is met. 
 
 Every miss at the crossings has one of two causes.
 
-- OTA1's output common mode sits up to 48 mV above vcm at the hot, low-resistance crossings on the extracted core, and 20.06 mV above it at ff_hot_lv on the schematic. `ota1_loop` refuses an operating point more than 20 mV from vcm and gives none of the OTA1 rows, and `startup` waits in vain for integrator 1 to enter its 20 mV band. The trim ladder takes a fixed current from the reference, while the OTA's folding nodes follow the constant-gm bias. The current that the sinks must carry is therefore a share of the replica current that changes with the corner, while vbn sets a fixed share, and the extracted wiring of the CMFB sense nodes doubles the error at the output. The same error (29.4 mV) stops `ota1_loop` at ff_cold, one of the CI corners. No fix within one leaf was found. The design note OTA1 output common mode at hot, low-resistance corners gives the figures and the candidate fixes. OTA1 now has a sink bias of its own (design note OTA1 output common mode). On the extracted core `ota1_loop` then gives every OTA1 row at ff_hot_lv (UGF 149.4 MHz, PM 89.0 deg, CMFB PM 90.1 deg) and at ss_rc_low (199.7 MHz, 87.0 deg, 87.0 deg), and `startup` settles in 0.793 and 0.844 us there (commits c260cf9 to 16f3a9e). The other two crossings were not run again on this design.
+- OTA1's output common mode sits up to 48 mV above vcm at the hot, low-resistance crossings on the extracted core, and 20.06 mV above it at ff_hot_lv on the schematic. `ota1_loop` refuses an operating point more than 20 mV from vcm and gives none of the OTA1 rows, and `startup` waits in vain for integrator 1 to enter its 20 mV band. The trim ladder takes a fixed current from the reference, while the OTA's folding nodes follow the constant-gm bias. The current that the sinks must carry is therefore a share of the replica current that changes with the corner, while vbn sets a fixed share, and the extracted wiring of the CMFB sense nodes doubles the error at the output. The same error (29.4 mV) stops `ota1_loop` at ff_cold, one of the CI corners. No fix within one leaf was found. The design note OTA1 output common mode at hot, low-resistance corners gives the figures and the candidate fixes. OTA1 now has a sink bias of its own (design note OTA1 output common mode). On the extracted core `ota1_loop` then gives every OTA1 row at ff_hot_lv (UGF 149.4 MHz, PM 89.0 deg, CMFB PM 90.1 deg) and at ss_rc_low (199.7 MHz, 87.0 deg, 87.0 deg), and `startup` settles in 0.793 and 0.844 us there (commits c260cf9 to 16f3a9e). Run F repeats the other two crossings. At ss_cold_hv every OTA1 row is met. At ff_rc_high five of the six settling transients finished, with the output common mode within 0.14 mV of vcm, but the one of phase 2 at code 64 stopped at 2.17 us with a time step too small at the CMFB clock node c1b, so the bench printed no figure. This is the Newton failure of the cold ff nfet model that the design note Clock generator run time at ff_rc_high describes; the same deck passes at ff_cold in CI.
 - `startup` at ff_rc_high did not finish within the 30 minutes that a run may take, in run B or in run D. At ff_rc_high the clock generator alone needed 110,530 iterations over its 2 us run against 17,153 to 22,918 at the other crossings (`clockgen`, run B), because Newton fails to converge on the ff nfet model at -40 C (L 0.15 um, W 0.84 um and up) where such devices drive a few femtofarads after each clock edge (design note Clock generator run time at ff_rc_high). The runs shared the machine with other jobs (load average 8 to 14 on 8 cores).
 
 ## Other findings
