@@ -33,10 +33,10 @@ puts "plot_spectrum: $n samples from $record"
 
 # Draw it with the signal band marked
 set band [expr {$clock / (2.0 * $osr) / 1e6}]
-set script [string map [list @DATA@ $data @OUTPUT@ $output @BAND@ $band @TITLE@ [string map {_ \\_} $title]] {
+set script [string map [list @DATA@ $data @OUTPUT@ $output @BAND@ $band @TITLE@ $title] {
 set terminal pngcairo size 640,360 font ",10"
 set output "@OUTPUT@"
-set title "@TITLE@"
+set title "@TITLE@" noenhanced
 set xlabel "Frequency (MHz)"
 set ylabel "Power (dBFS, Hann window)"
 set logscale x

@@ -21,7 +21,7 @@ The trim core is drawn in Magic (`make layout`, 129.2 by 191.3 um). From the bot
 
 ## Results
 
-The trim core is simulated from its extracted layout (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. Unless a row names another run, the figures come from one whole `.ci/run` on a clean clone of commit c26ac77 with an empty HOME (the CI run below), on 8 cores. Every row that is not met is listed in `signoff/pending` with its reason.
+The trim core is simulated from its extracted layout (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. The figures come from one whole `.ci/run` on a clean clone of commit 4999c22 with an empty HOME (the CI run below), on 8 cores. Every row is met in that run, and `signoff/pending` lists the work that is still open.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|---|
@@ -32,20 +32,18 @@ The trim core is simulated from its extracted layout (capacitance only) and ever
 | ota1_ugf_shift (%) | at most 5 | 0.36 | 1.50 | 0.58 | 0.23 | CI |
 | ota1_pm_shift (%) | at most 5 | 0.16 | 0.27 | 0.12 | 0.15 | CI |
 | ota1_cm_pm (deg) | at least 45 | 83.5 | 80.9 | 82.4 | 85.1 | CI |
-| ota2_pm (deg) | at least 60 | 90.56 | 90.38 | 91.15 | 90.26 | 1 |
-| ota2_cm_pm (deg) | at least 45 | 81.00 | 79.73 | 80.23 | 82.14 | 1 |
+| ota2_pm (deg) | at least 60 | 90.56 | 90.38 | 91.15 | 90.26 | CI |
+| ota2_cm_pm (deg) | at least 45 | 81.00 | 79.73 | 80.23 | 82.14 | CI |
 | trim_range (mV) | at least 18 | 23.69 | 27.87 | 27.30 | 19.70 | CI |
 | untrimmed_sigma (mV, 30 samples, stretch) | at most 3 | 2.48 | | | | CI |
 | trimmed_offset (mV, worst of 8 samples) | at most 1 | 0.226 | 0.382 | 0.619 | 0.317 | CI |
 | startup (us) | at most 5 | 0.794 | 0.872 | 0.845 | 0.745 | CI |
-| model_sndr, model_sndr_stretch (dB, model) | at least 54, stretch 57 | | | 58.44 | | CI, 2 |
-| model_agreement (% FS, model against transistors) | at most 0.5 | 0.266 | | | | 3 |
+| model_sndr, model_sndr_stretch (dB, model) | at least 54, stretch 57 | | | 58.81 | | CI, 1 |
+| model_agreement (% FS, model against transistors) | at most 0.5 | 0.303 | | | | CI, 1 |
 
-1. `signoff sim signoff/abetrim.toml ota2_loop --corner CORNER -j 1` at each corner on commit cc9e7db, where the fixture's latch first drove a wire load of its own (design note OTA2 loop testbench run time).
-2. The model's parameters come from decks of the extracted trim core and the other schematics at ss_hot. Without the thermal noise of the .noise estimate (222 uV rms a clock at the input) the model gives 58.41 dB in the CI run, so at this level the quantization noise and the loop's own errors set the SNDR.
-3. `make model-dc` on commit f9180cc, outside CI; its record is `doc/model_dc.md`.
+1. The model's parameters come from decks of the extracted trim core and the other schematics at the row's corner, and its noise from .noise estimates: 222 uV rms a clock at the input (kT/C of Cs1 and OTA1) and 266.5 uV rms a decision at the latch (guide Latch noise in the model). Without either noise term the model gives 58.41 dB at ss_hot, so at this level the quantization noise and the loop's own errors set the SNDR. `model_dc` holds code 58, which the search finds on the nominal die at tt.
 
-The goal range_sigmas (trim range over untrimmed sigma, at least 6) is 19.70 / 2.484 = 7.93. All four planted faults were caught, and `signoff run` ended SIGNOFF OPEN for `signoff/abetrim.toml` and SIGNOFF PASS for `signoff/trimcore.toml`; `.ci/run` exited 0 after 100 minutes. The nominal die trims to code 58 at every corner. At the crossings of the corner ranges, OTA1's rows and `startup` were run again at ff_hot_lv and ss_rc_low after the sink bias change (guide Corner crossings). The trim logic passed its Icarus bench around the real-number trim path with 0 failures in 4621 cases and no unknown output after reset.
+The goal range_sigmas (trim range over untrimmed sigma, at least 6) is 19.70 / 2.484 = 7.93. All four planted faults were caught, and `signoff run` ended SIGNOFF PASS for both `signoff/abetrim.toml` and `signoff/trimcore.toml`; `.ci/run` exited 0 after 108 minutes. The nominal die trims to code 58 at every corner. At the crossings of the corner ranges (guide Corner crossings, outside CI), OTA2's rows are met at all four, and OTA1's rows on the extracted core at three of them; at ff_rc_high one of OTA1's settling transients and the start-up transient do not finish, because Newton fails on the kit's ff nfet model at -40 C (design note Clock generator run time at ff_rc_high). The trim logic passed its Icarus bench around the real-number trim path with 0 failures in 4621 cases and no unknown output after reset.
 
 ## Using it
 
@@ -57,25 +55,27 @@ You need a machine with the SKY130 kit under `$PDK_ROOT`, ngspice 45 with d_cosi
 | `make layout` | Draws the trim core in Magic into `build/layout/trimcore.gds` (part of `make build`); `make layout-plot` renews its picture in `doc/` |
 | `make plots` | Draws the datasheet's plots with gnuplot from bench run folders: the trimmed offset (`TRIM_RUNS`), the model's spectrum (`MODEL_RUN`), the DC transfer of transistors and model (`MODEL_DC_RUN`), OTA1's loop gain on the schematic and the extracted core (`LOOP_SCHEMATIC_RUN`, `LOOP_EXTRACTED_RUN`) and the search's trial code (`SEARCH_RUN`) |
 | `make test` | Builds, runs the unit tests and the logic bench, runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` |
-| `make model-dc` | Runs `model_dc` at tt alone and writes its record to `doc/model_dc.md` |
+| `make model-dc` | Runs `model_dc` at tt alone, as CI also does, and writes its record to `doc/model_dc.md` |
 | `make crossings` | Runs each block's shortest testbench at the four crossings of the corner ranges, outside CI (see the guide Corner crossings) |
 
 CI (`.ci/run`) installs what it needs and calls `make test`.
 
 ## CI time
 
-`make test` does not fit in the 30 minutes aimed at. Each row is judged on transistors, and the rows need 32 runs of the trim search, 8 modulator decks of 15.6 us, 4 start-up transients of 6.5 us and 4 OTA1 loop runs with six 6 us transients each, all on the whole or most of the macro with the extracted trim core. One Newton iteration of the macro costs about 3 ms, almost all of it in device evaluation, and the clock generator's edges set about 230 time points a clock. Other simulator settings were measured on a 2.5 us modulator deck at tt (a copy of the CI run's deck of commit ac4a25c) and not taken: trtol=15 and a 5 ns maximum step changed the run time by under 2 %, itl4=40, vntol=1e-5, abstol=1e-10 and method=gear made it slower, and reltol=2e-3 saved 14 % at the cost of accuracy. Six copies of a 1.2 us deck run at once gave about 3.8 times the throughput of one run alone, so the wall time follows the total work.
+`make test` does not fit in the 30 minutes aimed at. Each row is judged on transistors, and the rows need 32 runs of the trim search, 8 modulator decks and 5 `model_dc` decks of 15.6 us, 4 start-up transients of 6.5 us and 4 OTA1 loop runs with six 6 us transients each, all on the whole or most of the macro with the extracted trim core. One Newton iteration of the macro costs about 3 ms, almost all of it in device evaluation, and the clock generator's edges set about 230 time points a clock. Other simulator settings were measured on a 2.5 us modulator deck at tt (a copy of the CI run's deck of commit ac4a25c) and not taken: trtol=15 and a 5 ns maximum step changed the run time by under 2 %, itl4=40, vntol=1e-5, abstol=1e-10 and method=gear made it slower, and reltol=2e-3 saved 14 % at the cost of accuracy. Six copies of a 1.2 us deck run at once gave about 3.8 times the throughput of one run alone, so the wall time follows the total work. signoff starts the runs in the order of the rows, so `model_dc`, whose row comes last, starts once the 32 trim runs have started, and it ends the run.
 
-The times below come from the CI run of commit c26ac77 on 8 cores, with nothing else on the machine.
+The times below come from the CI run of commit 4999c22 on 8 cores, with nothing else on the machine. Each is the time from a run's deck to its log, so it includes time spent waiting for a core.
 
 | Bench | Cores a run | Time |
 |---|---|---|
-| `modulator` | 1, then 2 | 42 to 46 min at tt, ss_cold and ss_hot, 64 min at ff_cold |
-| `ota1_loop` | 1 | 15 to 23 min |
-| `ota2_loop` | 1 | about 1 min, by hand on commit cc9e7db |
-| `trim` | 1 | 7 to 10 min a sample, 32 samples |
-| `trim_range` | 1 | about 40 s a sample, 30 samples at tt |
-| `model` | up to 5 | about 5 min at ss_hot, and once more for its planted fault |
+| `modulator` | 1, then 2 | 39 to 43 min at tt, ss_cold and ss_hot, 61 min at ff_cold (search 6 to 8 min, then the two decks) |
+| `model_dc` | 1, then 5 | 28 min at tt, from 77 to 105 min into the run |
+| `ota1_loop` | 1 | 13 to 19 min |
+| `ota2_loop` | 1 | 2 to 3 min |
+| `trim` | 1 | 8 to 15 min a sample, 32 samples |
+| `startup` | 1 | 8 to 14 min |
+| `trim_range` | 1 | under a minute a sample, 30 samples at tt |
+| `model` | up to 5 | about 3 min at ss_hot, and once more for its planted fault |
 
 The row ci-time in `signoff/pending` holds the CI time open, and the wall time of the whole run is given there.
 

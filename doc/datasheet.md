@@ -46,60 +46,53 @@ Conditions: the corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.71 V, high resis
 
 | Parameter | Condition | Min | Typ | Max | Limit | View | Run |
 |---|---|---|---|---|---|---|---|
-| DC error at +-0.25 FS, 256-clock triangular average | all four corners | 0.218 % FS (ss_cold) | 0.315 % FS | 0.460 % FS (ss_hot) | at most 1 % FS | transistors | 11 |
-| Supply current, vdd and dvdd | tt, converting | | 1.988 mA | | at most 3.3 mA | transistors | 11 |
-| Latch current with `en` low | tt, 8 samples | 1.5 nA | | 1.9 nA | | schematic | 2 |
-| OTA1 unity-gain frequency with its integrator load | all four corners, codes 0, 64, 127 | 133.1 MHz (ss_hot) | 166.9 MHz | 219.9 MHz (ff_cold) | at least 100 MHz | extracted | 11 |
-| OTA1 phase margin | all four corners | 84.4 deg (ff_cold) | 85.7 deg | 87.6 deg (ss_hot) | at least 60 deg | extracted | 11 |
-| OTA1 UGF change from mid code to an end code | all four corners | | 0.36 % | 1.50 % (ss_cold) | at most 5 % | extracted | 11 |
-| OTA1 phase margin change | all four corners | | 0.16 % | 0.27 % (ss_cold) | at most 5 % | extracted | 11 |
-| OTA1 CMFB phase margin | all four corners | 80.9 deg (ss_cold) | 83.5 deg | | at least 45 deg | extracted | 11 |
-| OTA2 phase margin, latch as load | tt, ss_cold, ff_cold | 90.3 deg (ff_cold) | 90.6 deg | | at least 60 deg | schematic | 3, 4 |
-| OTA2 CMFB phase margin | tt, ss_cold, ff_cold | 79.5 deg (ss_cold) | 80.8 deg | | at least 45 deg | schematic | 3, 4 |
-| Trim range, lesser direction | all four corners | 19.70 mV (ff_cold) | 23.69 mV | 27.87 mV (ss_cold) | at least 18 mV | extracted | 11 |
-| Untrimmed offset sigma | 30 samples at tt | | 2.48 mV | | at most 3 mV (stretch) | extracted | 11 |
-| Trimmed input offset, code found at 27 C and 1.8 V | 8 samples at each corner | | 0.226 mV (tt) | 0.619 mV (ss_hot) | at most 1 mV | transistors | 11 |
-| Latch threshold | 8 samples at each corner | -1.75 mV | | 1.5 mV | | schematic | 6 |
-| Strobe to `bs` | 8 samples at each corner | 0.77 ns | | 1.51 ns (ss_hot) | | schematic | 6 |
-| Start-up, `en` to both integrators within 20 mV of common mode | all four corners | 0.745 us (ff_cold) | 0.794 us | 0.872 us (ss_cold) | at most 5 us | transistors | 11 |
-| Model SNDR at -6 dBFS, 16384 clocks, with thermal noise | ss_hot | | 58.41 dB | | at least 54 dB (57 dB stretch) | model | 8 |
-| Model SNDR without thermal noise | ss_hot | | 59.02 dB | | | model | 8 |
-| Input-referred thermal noise per clock, differential | ss_hot | | 222 uV rms | | | .noise estimate | 8 |
-| Model DC agreement with the transistors, -0.5 to +0.5 FS | tt, code 58 | | 0.266 % FS (-0.5 FS) | | at most 0.5 % FS | model and transistors | 9 |
+| DC error at +-0.25 FS, 256-clock triangular average | all four corners | 0.218 % FS (ss_cold) | 0.315 % FS | 0.460 % FS (ss_hot) | at most 1 % FS | transistors | 3 |
+| Supply current, vdd and dvdd | tt, converting | | 1.988 mA | | at most 3.3 mA | transistors | 3 |
+| Latch current with `en` low | tt, 8 samples | 1.5 nA | | 1.9 nA | | schematic | 1 |
+| OTA1 unity-gain frequency with its integrator load | all four corners, codes 0, 64, 127 | 133.1 MHz (ss_hot) | 166.9 MHz | 219.9 MHz (ff_cold) | at least 100 MHz | extracted | 3 |
+| OTA1 phase margin | all four corners | 84.4 deg (ff_cold) | 85.7 deg | 87.6 deg (ss_hot) | at least 60 deg | extracted | 3 |
+| OTA1 UGF change from mid code to an end code | all four corners | | 0.36 % | 1.50 % (ss_cold) | at most 5 % | extracted | 3 |
+| OTA1 phase margin change | all four corners | | 0.16 % | 0.27 % (ss_cold) | at most 5 % | extracted | 3 |
+| OTA1 CMFB phase margin | all four corners | 80.9 deg (ss_cold) | 83.5 deg | | at least 45 deg | extracted | 3 |
+| OTA2 phase margin, latch as load | all four corners | 90.3 deg (ff_cold) | 90.6 deg | 91.2 deg (ss_hot) | at least 60 deg | schematic | 3 |
+| OTA2 CMFB phase margin | all four corners | 79.7 deg (ss_cold) | 81.0 deg | 82.1 deg (ff_cold) | at least 45 deg | schematic | 3 |
+| Trim range, lesser direction | all four corners | 19.70 mV (ff_cold) | 23.69 mV | 27.87 mV (ss_cold) | at least 18 mV | extracted | 3 |
+| Untrimmed offset sigma | 30 samples at tt | | 2.48 mV | | at most 3 mV (stretch) | extracted | 3 |
+| Trimmed input offset, code found at 27 C and 1.8 V | 8 samples at each corner | | 0.226 mV (tt) | 0.619 mV (ss_hot) | at most 1 mV | transistors | 3 |
+| Latch threshold | 8 samples at each corner | -1.75 mV | | 1.5 mV | | schematic | 2 |
+| Strobe to `bs` | 8 samples at each corner | 0.77 ns | | 1.51 ns (ss_hot) | | schematic | 2 |
+| Start-up, `en` to both integrators within 20 mV of common mode | all four corners | 0.745 us (ff_cold) | 0.794 us | 0.872 us (ss_cold) | at most 5 us | transistors | 3 |
+| Model SNDR at -6 dBFS, 16384 clocks, with thermal and latch noise | ss_hot | | 58.81 dB | | at least 54 dB (57 dB stretch) | model | 3 |
+| Model SNDR without thermal or latch noise | ss_hot | | 58.41 dB | | | model | 3 |
+| Input-referred thermal noise per clock, differential | ss_hot | | 222 uV rms | | | .noise estimate | 3 |
+| Latch noise per decision, at its inputs | ss_hot | | 266.5 uV rms | | | .noise estimate | 3 |
+| Model DC agreement with the transistors, -0.5 to +0.5 FS | tt, code 58 | | 0.303 % FS (+0.5 FS) | | at most 0.5 % FS | model and transistors | 3 |
 
-1. `signoff sim signoff/abetrim.toml modulator --corner tt -j 2`, commit 62317ed.
-2. The `latch_threshold` testbench on the latch alone, commit 0182e0a (design note Latch power-down).
-3. The CI run of commit ac4a25c (`ota1_loop` at tt and ss_hot) and `signoff sim signoff/abetrim.toml ota2_loop --corner tt`, commit 0182e0a.
-4. The CI run of commit ac4a25c (`ota2_loop` at ss_cold and ff_cold, `modulator` at ss_cold, ss_hot and ff_cold).
-5. `signoff sim signoff/abetrim.toml trim_range` with 30 samples at each corner, commit f243fe1.
-6. `signoff sim signoff/abetrim.toml trim` with 8 samples, commits 52586df (tt) and c358328 (the other corners). The terms are in the trim budget (`doc/trim_budget.md`).
-7. `signoff sim signoff/abetrim.toml startup --corner tt`, commit 5bffe58.
-8. `signoff sim signoff/abetrim.toml model --corner ss_hot`, commit de879fc. The model's parameters come from decks of the extracted trim core and the other schematics at ss_hot: OTA1's gain is 87 and its closed-loop time constant 1.19 ns, OTA2's 89 and 2.09 ns, and OTA1 is held at code 64. The thermal noise is kT/C of Cs1 and OTA1's integrated output noise from .noise, taken back to the input.
-9. `make model-dc` on commit f9180cc, outside CI (`doc/model_dc.md`).
-10. `signoff sim signoff/abetrim.toml ota1_loop --corner tt,ff_cold` and `startup --corner ff_cold` on commit c260cf9, with OTA1's own sink bias (design note OTA1 output common mode).
-11. The CI run of commit c26ac77 (`.ci/run` on a clean clone), with OTA1's own sink bias.
+1. The `latch_threshold` testbench on the latch alone, commit 0182e0a (design note Latch power-down).
+2. `signoff sim signoff/abetrim.toml trim` with 8 samples, commits 52586df (tt) and c358328 (the other corners). The terms are in the trim budget (`doc/trim_budget.md`).
+3. The CI run of commit 4999c22 (`.ci/run` on a clean clone). The model's parameters come from decks of the extracted trim core and the other schematics at the row's corner, with OTA1 held at code 64 at ss_hot and at the searched code 58 in `model_dc`. The thermal noise is kT/C of Cs1 and OTA1's integrated output noise, and the latch noise the preamplifier's output noise with the StrongARM core's share, all taken back to their inputs (guide Latch noise in the model).
 
-Not met: `ota2_loop` does not finish within its 30 minutes at tt, so OTA2's figures above are those of earlier runs (design note OTA2 loop testbench run time). `signoff/pending` lists every open row.
+Every row of the specification is met in run 3. `signoff/pending` lists the work that is still open.
 
 ## Curves
 
-Trimmed input offset of each mismatch sample at each corner, with the code found at 27 C and 1.8 V (run 6). `make plots TRIM_RUNS="..."` draws it from the spec folders of trim runs (`scripts/plot_trim.tcl`, gnuplot).
+Trimmed input offset of each mismatch sample at each corner, with the code found at 27 C and 1.8 V (run 3). `make plots TRIM_RUNS="..."` draws it from the spec folders of trim runs (`scripts/plot_trim.tcl`, gnuplot).
 
 ![Trimmed offset](plots/trimmed_offset.png)
 
-Output spectrum of the model at ss_hot with a -6 dBFS tone (run 8). `make plots MODEL_RUN=...` draws it from the model bench's run folder (`scripts/plot_spectrum.tcl`).
+Output spectrum of the model at ss_hot with a -6 dBFS tone, thermal and latch noise included (run 3). `make plots MODEL_RUN=...` draws it from the model bench's run folder (`scripts/plot_spectrum.tcl`).
 
 ![Model spectrum](plots/model_spectrum.png)
 
-DC transfer of the transistors and the model at tt, as the bitstream average less the input (run 9). The slope is the gain error of the loop, which the model follows. `make plots MODEL_DC_RUN=...` draws it from the bench's run folder (`scripts/plot_dc.tcl`).
+DC transfer of the transistors and the model at tt, as the bitstream average less the input (run 3). The slope is the gain error of the loop, which the model follows. `make plots MODEL_DC_RUN=...` draws it from the bench's run folder (`scripts/plot_dc.tcl`).
 
 ![DC transfer](plots/dc_transfer.png)
 
-OTA1's differential loop gain at tt with code 64 in the integrating phase (phase 2), with the trim core as its schematic and as its extracted layout (capacitance only). The bias and integrator 1's switches and capacitors are schematics in both views. The dotted lines mark each view's unity-gain frequency, and the labels give the phase margin there. These agree with the bench's own figures for this configuration (198.3 MHz and 96.3 deg on the schematic, 167.5 MHz and 94.4 deg extracted). The worst phase margin over codes and phases is in phase 1, which the table gives. The runs are `signoff sim signoff/abetrim.toml ota1_loop --corner tt -j 1 --out build/signoff/plots-loop-extracted` and the same with `--schematic --out build/signoff/plots-loop-schematic`, on commit 96f09b4. `make plots LOOP_SCHEMATIC_RUN=... LOOP_EXTRACTED_RUN=...` draws it from the two run folders (`scripts/plot_loop.tcl`).
+OTA1's differential loop gain at tt with code 64 in the integrating phase (phase 2), with the trim core as its schematic and as its extracted layout (capacitance only). The bias and integrator 1's switches and capacitors are schematics in both views. The dotted lines mark each view's unity-gain frequency, and the labels give the phase margin there. These agree with the bench's own figures for this configuration (198.3 MHz and 96.3 deg on the schematic, 167.5 MHz and 94.4 deg extracted). The worst phase margin over codes and phases is in phase 1, which the table gives. The extracted view comes from run 3, and the schematic from `signoff sim signoff/abetrim.toml ota1_loop --corner tt --schematic -j 1` on commit 96f09b4, whose bench is the same. `make plots LOOP_SCHEMATIC_RUN=... LOOP_EXTRACTED_RUN=...` draws it from the two run folders (`scripts/plot_loop.tcl`).
 
 ![OTA1 loop gain](plots/ota1_loop_gain.png)
 
-Trial code on the ladder during the trim search at tt on the nominal die, at 27 C and 1.8 V, in clocks from the rise of `trim_en`. The view is the extracted trim core with every other block as its schematic. Each step of 16 clocks tries one bit, most significant first, and the search ends on code 58, which the tester reads on `trim_result`. The run is `signoff sim signoff/abetrim.toml trim --corner tt --samples 0 -j 2 --out build/signoff/plots-search` on commit 8040e79, in which `--samples 0` leaves out mismatch. `make plots SEARCH_RUN=...` draws it from the run folder (`scripts/plot_search.tcl`).
+Trial code on the ladder during the trim search at tt on the nominal die, at 27 C and 1.8 V, in clocks from the rise of `trim_en`. The view is the extracted trim core with every other block as its schematic. Each step of 16 clocks tries one bit, most significant first, and the search ends on code 58, which the tester reads on `trim_result`. The search is that of the `modulator` bench at tt in run 3 (its `search` folder). `make plots SEARCH_RUN=...` draws it from a folder holding the search deck's log and `search_code.txt` (`scripts/plot_search.tcl`).
 
 ![Trim search](plots/trim_search.png)
 
@@ -110,4 +103,4 @@ Trial code on the ladder during the trim search at tt on the nominal die, at 27 
 3. Read `trim_result` at the 113th rising edge after `trim_en` rose, with `trim_en` still high. `trim_done` is high then.
 4. Drive the result on `trim_code` and release `trim_en` on a falling edge.
 
-Trim at 27 C and 1.8 V. In the trim bench, the code found there held the offset within 0.62 mV for 8 mismatch samples at each of the four corners (run 11). A step of the search is 16 clocks: the outputs of OTA1 are shorted during its first clock, and the latch reads them on the rising edge of its 16th. In use, keep the code on `trim_code` from power-up with `trim_en` low.
+Trim at 27 C and 1.8 V. In the trim bench, the code found there held the offset within 0.62 mV for 8 mismatch samples at each of the four corners (run 3). A step of the search is 16 clocks: the outputs of OTA1 are shorted during its first clock, and the latch reads them on the rising edge of its 16th. In use, keep the code on `trim_code` from power-up with `trim_en` low.
