@@ -114,8 +114,10 @@ model-dc: build
 	tclsh scripts/model_dc_record.tcl
 
 # Record the trimmed offset of 30 mismatch samples at every corner (not in CI)
+TRIM_RECORD_CORES ?= 6
+TRIM_RECORD_CORNERS ?= tt,ss_cold,ss_hot,ff_cold
 trim-record: build
-	tclsh scripts/trim_record.tcl
+	tclsh scripts/trim_record.tcl $(TRIM_RECORD_CORES) $(TRIM_RECORD_CORNERS)
 
 # Run each block's shortest bench at the crossings of the corner ranges (not in CI)
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ff_rc_high,ss_rc_low

@@ -5,9 +5,9 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts trim_figures.tcl]
 cd $root
 
-set corners {tt ss_cold ss_hot ff_cold}
 set samples 30
 set cores [expr {[llength $argv] > 0 ? [lindex $argv 0] : 6}]
+set corners [expr {[llength $argv] > 1 ? [split [lindex $argv 1] ,] : {tt ss_cold ss_hot ff_cold}}]
 set out build/signoff/trim-record
 set record doc/trim_record.md
 set figures {trim_code residual_mv ota_offset_mv drift_mv latch_threshold_mv latch_share_mv resonator_ratio strobe_delay_ns offset_mv}
@@ -66,7 +66,7 @@ foreach corner $corners {
 # Write the record
 set channel [open $record w]
 puts $channel "# Trimmed offset over 30 mismatch samples\n"
-puts $channel "Written by `make trim-record` (scripts/trim_record.tcl) from the extracted trim core and the schematics of the other blocks at commit $commit[expr {$dirty ? " with uncommitted changes" : ""}], on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. Each run searches at 27 C and 1.8 V in the corner's process and sample, then holds the code at the corner. The figure offset_mv is held to 1 mV by the specification; $misses of [expr {[llength $corners] * $samples}] runs missed it and $failures gave no figure.\n"
+puts $channel "Written by `make trim-record` (scripts/trim_record.tcl) from the extracted trim core and the schematics of the other blocks at commit $commit[expr {$dirty ? " with uncommitted changes" : ""}], on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. The corners are [join $corners {, }]. Each run searches at 27 C and 1.8 V in the corner's process and sample, then holds the code at the corner. The figure offset_mv is held to 1 mV by the specification; $misses of [expr {[llength $corners] * $samples}] runs missed it and $failures gave no figure.\n"
 puts $channel "| Corner | Sample | Code | Residual at 27 C (mV) | OTA1 offset (mV) | Drift (mV) | Latch threshold (mV) | Latch share (mV) | Cg/Cs1 | Strobe to bs (ns) | Offset (mV) | Result |"
 puts $channel "|---|---|---|---|---|---|---|---|---|---|---|---|"
 puts $channel [join $rows \n]
