@@ -59,6 +59,7 @@ Conditions: the corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.71 V, high resis
 | Trim range, lesser direction | all four corners | 19.70 mV (ff_cold) | 23.69 mV | 27.87 mV (ss_cold) | at least 18 mV | extracted | 3 |
 | Untrimmed offset sigma | 30 samples at tt | | 2.48 mV | | at most 3 mV (stretch) | extracted | 3 |
 | Trimmed input offset, code found at 27 C and 1.8 V | 8 samples at each corner | | 0.226 mV (tt) | 0.619 mV (ss_hot) | at most 1 mV | transistors | 3 |
+| Trimmed input offset, 30-sample record | 30 samples at tt and at ss_hot | | 0.156 mV mean (tt) | 0.619 mV (ss_hot) | at most 1 mV | transistors | 4 |
 | Latch threshold | 8 samples at each corner | -1.75 mV | | 1.5 mV | | schematic | 2 |
 | Strobe to `bs` | 8 samples at each corner | 0.77 ns | | 1.51 ns (ss_hot) | | schematic | 2 |
 | Start-up, `en` to both integrators within 20 mV of common mode | all four corners | 0.745 us (ff_cold) | 0.794 us | 0.872 us (ss_cold) | at most 5 us | transistors | 3 |
@@ -71,6 +72,7 @@ Conditions: the corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.71 V, high resis
 1. The `latch_threshold` testbench on the latch alone, commit 0182e0a (design note Latch power-down).
 2. `signoff sim signoff/abetrim.toml trim` with 8 samples, commits 52586df (tt) and c358328 (the other corners). The terms are in the trim budget (`doc/trim_budget.md`).
 3. The CI run of commit 4999c22 (`.ci/run` on a clean clone). The model's parameters come from decks of the extracted trim core and the other schematics at the row's corner, with OTA1 held at code 64 at ss_hot and at the searched code 58 in `model_dc`. The thermal noise is kT/C of Cs1 and OTA1's integrated output noise, and the latch noise the preamplifier's output noise with the StrongARM core's share, all taken back to their inputs (guide Latch noise in the model).
+4. `make trim-record TRIM_RECORD_CORES=8 TRIM_RECORD_CORNERS=tt,ss_hot` on commit 3803eb8 (`doc/trim_record.md`), outside CI. The worst sample at tt reads 0.371 mV, and the mean magnitude at ss_hot is 0.220 mV.
 
 Every row of the specification is met in run 3. `signoff/pending` lists the work that is still open.
 
