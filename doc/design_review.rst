@@ -116,7 +116,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The trim figure adds only OTA1's unity-gain offset and the latch share, so OTA2's offset, charge injection and the mode difference (0.25 mV in the budget) are not measured.
      - medium
      - No fix in the trim bench. OTA2's offset reaches the input divided by integrator 1's gain, and the charge injection of the trim short is gone once trim_en falls; the whole-loop error is measured by ``modulator`` at +-0.25 FS.
-     - ``modulator`` (dc_error_pct at every corner); ``model_dc`` (``make model-dc``, outside CI) compares the model's DC transfer with the transistors at tt.
+     - ``modulator`` (dc_error_pct at every corner); ``model_dc`` compares the model's DC transfer with the transistors at tt (row model_agreement).
    * - 22
      - A 4 mV latch threshold for each of 8 samples is about 1.8 sigma, so a 3.5-sigma latch reaches about 7.8 mV and 0.2 mV at the input.
      - low
@@ -131,4 +131,4 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - model_dc's mid code 64 is no zero code: it sets about -0.11 A, 2.3 to 3.8 mV (0.13 to 0.21 % FS) against the 0.5 % FS row, while the model would hold only the residual.
      - medium
      - Both views hold the code that the search finds on the nominal die at tt, and the model takes OTA1's offset at that code from the trim core's deck.
-     - ``model_dc`` at tt (``make model-dc``, recorded in ``doc/model_dc.md``).
+     - ``model_dc`` at tt (row model_agreement; ``make model-dc`` writes its record, ``doc/model_dc.md``).
