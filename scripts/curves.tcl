@@ -1,6 +1,7 @@
 # Datasheet curves from wrdata tables
 
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] dc_error.tcl]
 
 namespace eval curves {}
 
@@ -8,45 +9,11 @@ proc curves::fail {message} {
     return -code error -errorcode {CURVES} $message
 }
 
-# Read the named columns of a wrdata table written with wr_singlescale and wr_vecnames
+# Read the named columns of a wrdata table, which must hold two rows at least
 proc curves::read_table {path names} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[llength $lines] < 3} {
+    set rows [dcerror::read_table $path $names]
+    if {[llength $rows] < 2} {
         fail "$path holds fewer than two rows"
-    }
-
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    set indices {}
-    foreach name $names {
-        set index [lsearch -exact $header $name]
-        if {$index < 0} {
-            fail "$path has no column $name"
-        }
-        lappend indices $index
-    }
-
-    set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != [llength $header]} {
-            fail "$path line $number has [llength $fields] fields, not [llength $header]"
-        }
-        set row {}
-        foreach index $indices {
-            set value [lindex $fields $index]
-            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-                fail "$path line $number: $value is not a number"
-            }
-            lappend row [expr {double($value)}]
-        }
-        lappend rows $row
     }
     return $rows
 }

@@ -10,9 +10,13 @@ proc dcerror::fail {message} {
     return -code error -errorcode {DCERROR} $message
 }
 
-# Read a wrdata table written with wr_singlescale and wr_vecnames
-proc dcerror::read_table {path} {
+# Read the named columns of a wrdata table written with wr_singlescale and
+# wr_vecnames, by default those of the modulator's record
+proc dcerror::read_table {path {names {}}} {
     variable required
+    if {![llength $names]} {
+        set names $required
+    }
     if {![file readable $path]} {
         fail "cannot read $path"
     }
@@ -24,13 +28,13 @@ proc dcerror::read_table {path} {
     }
 
     set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    set columns [dict create]
-    foreach name $required {
+    set indices {}
+    foreach name $names {
         set index [lsearch -exact $header $name]
         if {$index < 0} {
             fail "$path has no column $name"
         }
-        dict set columns $name $index
+        lappend indices $index
     }
 
     set rows {}
@@ -42,12 +46,12 @@ proc dcerror::read_table {path} {
             fail "$path line $number: expected [llength $header] fields, found [llength $fields]"
         }
         set row {}
-        foreach name $required {
-            set value [lindex $fields [dict get $columns $name]]
-            if {![string is double -strict $value]} {
+        foreach index $indices {
+            set value [lindex $fields $index]
+            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
                 fail "$path line $number: '$value' is not a number"
             }
-            lappend row $value
+            lappend row [expr {double($value)}]
         }
         lappend rows $row
     }

@@ -31,11 +31,11 @@ test table-missing {a missing column is an error} -body {
 
 test table-short-line {a line with too few fields is an error} -body {
     curves::read_table [file join $cases garbled.txt] {frequency loop_db}
-} -returnCodes error -match glob -result {*line 3 has 2 fields, not 3}
+} -returnCodes error -match glob -result {*line 3: expected 3 fields, found 2}
 
 test table-nan {a nan is an error} -body {
     curves::read_table [file join $cases nan.txt] {frequency loop_db}
-} -returnCodes error -match glob -result {*nan is not a number}
+} -returnCodes error -match glob -result {*line 3: 'nan' is not a number}
 
 test table-absent {a missing file is an error} -body {
     curves::read_table [file join $cases absent.txt] {frequency}
