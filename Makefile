@@ -113,7 +113,7 @@ schematics:
 model-dc: build
 	tclsh scripts/model_dc_record.tcl
 
-# Record the trimmed offset of 30 mismatch samples at every corner (not in CI)
+# Record the trimmed offset of 30 mismatch samples at each corner listed (not in CI)
 TRIM_RECORD_CORES ?= 6
 TRIM_RECORD_CORNERS ?= tt,ss_cold,ss_hot,ff_cold
 trim-record: build

@@ -82,7 +82,7 @@ vout1n v1n vcm 0
 * latch on OTA2's outputs, as in the macro, its strobe parked with the phase. Its
 * decision outputs drive a wire load of their own, not the DAC switches: with
 * them on the DAC lines the clocked transient needs about 25 Newton iterations a
-* time point and runs some 15 times slower (design note OTA2 loop testbench run
+* time point and runs more than ten times slower (design note OTA2 loop testbench run
 * time), and the held decision sets the same DAC switches.
 xlatch outp outn v1p v1n mode strobe decl decbl en vdd 0 latch
 cwdecl decl 0 20f

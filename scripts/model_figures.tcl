@@ -4,8 +4,8 @@ package require Tcl 8.6
 
 namespace eval modelfig {
     variable boltzmann 1.380649e-23
-    # The core pair's channel noise factor is taken as 1, above the long-channel
-    # 2/3, because its 0.5 um devices sit near velocity saturation at the strobe.
+    # Take the core pair's channel noise factor as 1, above the long-channel 2/3,
+    # so that short-channel excess noise is covered and the estimate errs high.
     variable gamma 1.0
 }
 
