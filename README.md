@@ -56,7 +56,7 @@ You need a machine with the SKY130 kit under `$PDK_ROOT`, ngspice 45 with d_cosi
 | `make plots` | Draws the datasheet's plots with gnuplot from bench run folders: the trimmed offset (`TRIM_RUNS`), the model's spectrum (`MODEL_RUN`), the DC transfer of transistors and model (`MODEL_DC_RUN`), OTA1's loop gain on the schematic and the extracted core (`LOOP_SCHEMATIC_RUN`, `LOOP_EXTRACTED_RUN`) and the search's trial code (`SEARCH_RUN`) |
 | `make test` | Builds, runs the unit tests and the logic bench, runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make model-dc` | Runs `model_dc` at tt alone, as CI also does, and writes its record to `doc/model_dc.md` |
-| `make trim-record` | Runs `trim` on 30 mismatch samples at the corners in `TRIM_RECORD_CORNERS` (all four unless set), outside CI, and writes every sample's figures to `doc/trim_record.md` |
+| `make trim-record` | Runs `trim` on 30 mismatch samples at the corners in `TRIM_RECORD_CORNERS` (all four unless set), outside CI, and writes every sample's figures to `doc/trim_record.md`, one section a corner; the sections of corners not run are kept |
 | `make crossings` | Runs each block's shortest testbench at the four crossings of the corner ranges, outside CI (see the guide Corner crossings) |
 
 CI (`.ci/run`) installs what it needs and calls `make test`.
