@@ -78,7 +78,7 @@ The times below come from the CI run of commit 4999c22 on 8 cores, with nothing 
 | `trim_range` | 1 | under a minute a sample, 30 samples at tt |
 | `model` | up to 5 | about 3 min at ss_hot, and once more for its planted fault |
 
-The row ci-time in `signoff/pending` holds the CI time open, and the wall time of the whole run is given there.
+The row ci-time in `signoff/pending` holds the CI time open, and the wall time of the whole run is given there. The design note CI run time gives the iteration counts of the whole-macro decks and what was tried.
 
 ## Testbenches
 
