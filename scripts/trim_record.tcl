@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
-# Trim mismatch record: 30 samples a corner, one section a corner in doc/trim_record.md.
-# A run of some corners rewrites their sections and keeps the sections of the others.
+# Trim mismatch record
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts trim_figures.tcl]
@@ -22,7 +21,7 @@ proc read_text {path} {
     return $text
 }
 
-# Keep the sections of the corners that this run leaves alone
+# Keep the sections of the corners that this run leaves alone, one section a corner
 set kept {}
 if {[file exists $record]} {
     set corner ""
