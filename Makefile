@@ -49,8 +49,10 @@ doc/trimcore_layout.png: build/layout/trimcore.gds scripts/plot_layout.py
 
 # Draw the datasheet's plots from bench runs (TRIM_RUNS: spec folders of signoff sim;
 # MODEL_RUN: a model run at ss_hot; LOOP_*_RUN: ota1_loop runs at tt, on the schematic
-# and on the extracted core; SEARCH_RUN: a trim run at tt on the nominal die)
+# and on the extracted core; SEARCH_RUN: a trim run at tt on the nominal die;
+# TRIM_RECORD: the record that make trim-record writes)
 TRIM_RUNS ?= build/signoff/abetrim.sim.trim/spec
+TRIM_RECORD ?= doc/trim_record.md
 MODEL_RUN ?= build/signoff/abetrim.sim.model/spec/model/ss_hot
 MODEL_DC_RUN ?= build/signoff/model-dc/spec/model_dc/tt
 LOOP_SCHEMATIC_RUN ?= build/signoff/plots-loop-schematic/spec/ota1_loop/tt
@@ -58,6 +60,7 @@ LOOP_EXTRACTED_RUN ?= build/signoff/plots-loop-extracted/spec/ota1_loop/tt
 SEARCH_RUN ?= build/signoff/plots-search/spec/trim/tt
 plots:
 	tclsh scripts/plot_trim.tcl doc/plots/trimmed_offset.png $(TRIM_RUNS)
+	tclsh scripts/plot_trim.tcl doc/plots/trim_record.png $(TRIM_RECORD)
 	tclsh scripts/plot_spectrum.tcl doc/plots/model_spectrum.png $(MODEL_RUN)/tone.txt "Model at ss_hot, -6 dBFS tone at 81.8 kHz, 16384 clocks"
 	tclsh scripts/plot_dc.tcl doc/plots/dc_transfer.png $(MODEL_DC_RUN)/command.log
 	tclsh scripts/plot_loop.tcl doc/plots/ota1_loop_gain.png $(LOOP_SCHEMATIC_RUN) $(LOOP_EXTRACTED_RUN)

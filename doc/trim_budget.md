@@ -22,7 +22,7 @@ The search ends within -0.87 w7 A to +1.13 w7 A of zero, where w7 = 1.41 % is th
 | OTA2 and charge injection (mV) | 0.05 | 0.05 | 0.05 | 0.05 |
 | Sum times 1 + Cg/Cs1 (mV) | 0.54 | 0.82 | 0.80 | 0.49 |
 
-The tracking term leaves out OTA1's own drift with temperature, which no model predicts. The bench measures the two together (`drift_mv`), and on the 8 samples below the total reaches 0.35 mV at ss_hot. Taken in place of the tracking term, it brings the ss_hot column to (0.46 + 0.35 + 0.10 + 0.05) x 1.028 = 0.99 mV, so the budget closes only just, and a 3.5-sigma die may drift further than these 8 samples did. The residual is spread evenly over its range, and the other terms are independent of it, so all terms at their bounds together is rare. The 30-sample record (`make trim-record`, `doc/trim_record.md`) shows more of the tail. On commit 3803eb8 it was run at tt and ss_hot, where all 60 samples met the 1 mV, with worst offsets of 0.371 mV at tt and 0.619 mV at ss_hot (the same ss_hot sample as above). It has not been run at ss_cold and ff_cold.
+The tracking term leaves out OTA1's own drift with temperature, which no model predicts. The bench measures the two together (`drift_mv`), and on the 8 samples below the total reaches 0.35 mV at ss_hot. Taken in place of the tracking term, it brings the ss_hot column to (0.46 + 0.35 + 0.10 + 0.05) x 1.028 = 0.99 mV, so the budget closes only just, and a 3.5-sigma die may drift further than these 8 samples did. The residual is spread evenly over its range, and the other terms are independent of it, so all terms at their bounds together is rare. The 30-sample record (`make trim-record`, `doc/trim_record.md`) shows more of the tail. It was run at tt and ss_hot on commit 3803eb8 and at ss_cold and ff_cold on commit 3b29925, whose circuits and trim bench are the same. All 120 samples met the 1 mV. The worst offsets are 0.371 mV at tt, 0.486 mV at ss_cold, 0.619 mV at ss_hot (the same ss_hot sample as above) and 0.368 mV at ff_cold, and the measured drift from 27 C stays within -0.38 to +0.44 mV. Each ss sample finds the same code at ss_cold as at ss_hot, because both searches run at 27 C and 1.8 V in the ss process.
 
 The reach and its tracking come from `signoff sim signoff/trimcore.toml trim_range --corner tt,ss_cold,ss_hot,ff_cold` on commit 0e6ce28 (extracted trim core, bias schematic, nominal die). The untrimmed sigma is the largest of row untrimmed_sigma over 30 samples at each corner (2.74 mV at tt, 2.92 mV at ss_cold, 2.77 mV at ss_hot and 2.73 mV at ff_cold), from `signoff sim signoff/abetrim.toml trim_range` on commit f243fe1. The latch sigma is that of the 8 thresholds at each corner, listed in the design note Latch threshold and the preamplifier.
 
