@@ -31,148 +31,143 @@ The configuration `sweeps/crossings.toml` includes `signoff/abetrim.toml`, adds 
 
 ## Results
 
-The runs below were made on commit b576172 (the commit that added the latch and clock generator benches to the crossings). Run A is the first command of `make crossings`, stopped once `ota1_loop` and `ota2_loop` had finished, and run B repeats it for the other four testbenches. Run C is the second command. Run D repeats the start-up at ff_rc_high alone. Run E repeats `ota2_loop` on commit c822522, after its latch was given a wire load of its own (design note OTA2 loop testbench run time). Run F repeats `ota1_loop` on the extracted core at ss_cold_hv and ff_rc_high on commit 572da19, with OTA1's own sink bias.
+Runs G and H are the two commands of `make crossings` on commit 5a50afc, run with more cores than the target gives them. Runs A to F on earlier commits are superseded by them and are kept in the history of this guide. The last of them, run F, ran `ota1_loop` on the extracted core at ss_cold_hv and ff_rc_high on commit 572da19. Runs I and J repeat its deck at ff_rc_high with one simulator option added each, run K runs the same deck cut to one transient, and run L runs `ota1_loop` on the schematic at the CI corner ss_cold.
 
 | Run | Command | Wall time |
 |---|---|---|
-| A | `signoff sim sweeps/crossings.toml trim_range ota1_loop ota2_loop startup latch_threshold clockgen --corner ss_cold_hv,ff_hot_lv,ff_rc_high,ss_rc_low --samples 0 -j 2` | 31 min until stopped |
-| B | `signoff sim sweeps/crossings.toml trim_range startup latch_threshold clockgen --corner ss_cold_hv,ff_hot_lv,ff_rc_high,ss_rc_low --samples 0 -j 2` | 49 min |
-| C | `signoff sim sweeps/crossings.toml ota1_loop --corner ss_cold_hv,ff_hot_lv,ff_rc_high,ss_rc_low --samples 0 --schematic -j 2` | 16 min |
-| D | `signoff sim sweeps/crossings.toml startup --corner ff_rc_high --samples 0 -j 1` | 30 min, stopped at the time-out |
-| E | `signoff sim sweeps/crossings.toml ota2_loop --corner ss_cold_hv,ff_hot_lv,ff_rc_high,ss_rc_low --samples 0 -j 1` | 5 min |
-| F | `signoff sim sweeps/crossings.toml ota1_loop --corner ss_cold_hv,ff_rc_high --samples 0 -j 2` | 28 min |
+| G | `signoff sim sweeps/crossings.toml trim_range ota1_loop ota2_loop startup latch_threshold clockgen --corner ss_cold_hv,ff_hot_lv,ff_rc_high,ss_rc_low --samples 0 -j 6 --out build/signoff/crossings-configured` | 31 min |
+| H | `signoff sim sweeps/crossings.toml ota1_loop --corner ss_cold_hv,ff_hot_lv,ff_rc_high,ss_rc_low --samples 0 --schematic -j 1 --out build/signoff/crossings-schematic` | 61 min |
+| I | run F's deck at ff_rc_high with `method=gear` added to its `.option` line | stopped after its first transient failed |
+| J | run F's deck at ff_rc_high with `itl4=100` added | stopped after its fourth transient failed |
+| K | run F's deck at ff_rc_high cut to the transient of phase 2 at code 64 | 2 min |
+| L | `signoff sim signoff/abetrim.toml ota1_loop --corner ss_cold --schematic --samples 0 -j 1` on commit e115244 | 10 min |
 
 The margin is the distance from the row's limit, positive where the row is met. A figure marked "no row" is printed for the record only (untrimmed_mv is judged only as the sigma of 30 samples). Names and units are those that the testbench prints, and cm0 is the output common-mode error of `trim_range` at code 0.
 
 | Testbench | Crossing | Figure | Value | Row and limit | Margin | View | Run |
 |---|---|---|---|---|---|---|---|
-| `trim_range` | ss_cold_hv | range_mv | 27.83 mV | trim_range, at least 18 | 9.830 mV | extracted core | B |
-| `trim_range` | ss_cold_hv | untrimmed_mv | 0.322 mV | no row |  | extracted core | B |
-| `trim_range` | ss_cold_hv | cm0 | 0.00106 V | no row |  | extracted core | B |
-| `trim_range` | ff_hot_lv | range_mv | 19.36 mV | trim_range, at least 18 | 1.360 mV | extracted core | B |
-| `trim_range` | ff_hot_lv | untrimmed_mv | 1.085 mV | no row |  | extracted core | B |
-| `trim_range` | ff_hot_lv | cm0 | 0.0472 V | no row |  | extracted core | B |
-| `trim_range` | ff_rc_high | range_mv | 24.80 mV | trim_range, at least 18 | 6.801 mV | extracted core | B |
-| `trim_range` | ff_rc_high | untrimmed_mv | 0.742 mV | no row |  | extracted core | B |
-| `trim_range` | ff_rc_high | cm0 | 0.0131 V | no row |  | extracted core | B |
-| `trim_range` | ss_rc_low | range_mv | 21.08 mV | trim_range, at least 18 | 3.080 mV | extracted core | B |
-| `trim_range` | ss_rc_low | untrimmed_mv | 0.778 mV | no row |  | extracted core | B |
-| `trim_range` | ss_rc_low | cm0 | 0.0262 V | no row |  | extracted core | B |
-| `ota1_loop` | ss_cold_hv | ugf_mhz | 160.9 MHz | ota1_ugf, at least 100 | 60.86 MHz | extracted core | F |
-| `ota1_loop` | ss_cold_hv | pm_deg | 85.74 deg | ota1_pm, at least 60 | 25.74 deg | extracted core | F |
-| `ota1_loop` | ss_cold_hv | ugf_shift_pct | 1.323 % | ota1_ugf_shift, at most 5 | 3.677 % | extracted core | F |
-| `ota1_loop` | ss_cold_hv | pm_shift_pct | 0.320 % | ota1_pm_shift, at most 5 | 4.680 % | extracted core | F |
-| `ota1_loop` | ss_cold_hv | cm_pm_deg | 81.12 deg | ota1_cm_pm, at least 45 | 36.12 deg | extracted core | F |
-| `ota1_loop` | ss_cold_hv | tail_vsd_v | 0.771 V | no row |  | extracted core | F |
-| `ota1_loop` | ff_rc_high | every figure | none: the settling transient of phase 2 at code 64 stopped at 2.17 us (timestep too small at node c1b) | ota1_ugf, ota1_pm, ota1_ugf_shift, ota1_pm_shift, ota1_cm_pm | miss | extracted core | F |
-| `ota1_loop` | ff_hot_lv | every figure | none: output common mode 48.3 mV from vcm at the operating point | ota1_ugf, ota1_pm, ota1_ugf_shift, ota1_pm_shift, ota1_cm_pm | miss | extracted core | A |
-| `ota1_loop` | ss_rc_low | every figure | none: output common mode 26.9 mV from vcm at the operating point | ota1_ugf, ota1_pm, ota1_ugf_shift, ota1_pm_shift, ota1_cm_pm | miss | extracted core | A |
-| `ota1_loop` | ss_cold_hv | ugf_mhz | 185.9 MHz | ota1_ugf, at least 100 | 85.85 MHz | schematic | C |
-| `ota1_loop` | ss_cold_hv | pm_deg | 89.31 deg | ota1_pm, at least 60 | 29.31 deg | schematic | C |
-| `ota1_loop` | ss_cold_hv | ugf_shift_pct | 1.351 % | ota1_ugf_shift, at most 5 | 3.649 % | schematic | C |
-| `ota1_loop` | ss_cold_hv | pm_shift_pct | 0.167 % | ota1_pm_shift, at most 5 | 4.833 % | schematic | C |
-| `ota1_loop` | ss_cold_hv | cm_pm_deg | 81.61 deg | ota1_cm_pm, at least 45 | 36.61 deg | schematic | C |
-| `ota1_loop` | ss_cold_hv | tail_vsd_v | 0.771 V | no row |  | schematic | C |
-| `ota1_loop` | ff_hot_lv | every figure | none: output common mode 20.06 mV from vcm at the operating point | ota1_ugf, ota1_pm, ota1_ugf_shift, ota1_pm_shift, ota1_cm_pm | miss | schematic | C |
-| `ota1_loop` | ff_rc_high | ugf_mhz | 169.9 MHz | ota1_ugf, at least 100 | 69.88 MHz | schematic | C |
-| `ota1_loop` | ff_rc_high | pm_deg | 88.40 deg | ota1_pm, at least 60 | 28.40 deg | schematic | C |
-| `ota1_loop` | ff_rc_high | ugf_shift_pct | 0.817 % | ota1_ugf_shift, at most 5 | 4.183 % | schematic | C |
-| `ota1_loop` | ff_rc_high | pm_shift_pct | 0.0326 % | ota1_pm_shift, at most 5 | 4.967 % | schematic | C |
-| `ota1_loop` | ff_rc_high | cm_pm_deg | 84.38 deg | ota1_cm_pm, at least 45 | 39.38 deg | schematic | C |
-| `ota1_loop` | ff_rc_high | tail_vsd_v | 0.944 V | no row |  | schematic | C |
-| `ota1_loop` | ss_rc_low | ugf_mhz | 240.8 MHz | ota1_ugf, at least 100 | 140.8 MHz | schematic | C |
-| `ota1_loop` | ss_rc_low | pm_deg | 90.58 deg | ota1_pm, at least 60 | 30.58 deg | schematic | C |
-| `ota1_loop` | ss_rc_low | ugf_shift_pct | 0.246 % | ota1_ugf_shift, at most 5 | 4.754 % | schematic | C |
-| `ota1_loop` | ss_rc_low | pm_shift_pct | 0.0494 % | ota1_pm_shift, at most 5 | 4.951 % | schematic | C |
-| `ota1_loop` | ss_rc_low | cm_pm_deg | 87.16 deg | ota1_cm_pm, at least 45 | 42.16 deg | schematic | C |
-| `ota1_loop` | ss_rc_low | tail_vsd_v | 0.689 V | no row |  | schematic | C |
-| `ota2_loop` | ss_cold_hv | ugf_mhz | 92.9 MHz | no row |  | schematic | E |
-| `ota2_loop` | ss_cold_hv | pm_deg | 90.67 deg | ota2_pm, at least 60 | 30.67 deg | schematic | E |
-| `ota2_loop` | ss_cold_hv | cm_pm_deg | 79.46 deg | ota2_cm_pm, at least 45 | 34.46 deg | schematic | E |
-| `ota2_loop` | ss_cold_hv | tail_headroom_v | 0.532 V | no row |  | schematic | E |
-| `ota2_loop` | ff_hot_lv | ugf_mhz | 84.93 MHz | no row |  | schematic | E |
-| `ota2_loop` | ff_hot_lv | pm_deg | 93.73 deg | ota2_pm, at least 60 | 33.73 deg | schematic | E |
-| `ota2_loop` | ff_hot_lv | cm_pm_deg | 84.61 deg | ota2_cm_pm, at least 45 | 39.61 deg | schematic | E |
-| `ota2_loop` | ff_hot_lv | tail_headroom_v | 0.342 V | no row |  | schematic | E |
-| `ota2_loop` | ff_rc_high | ugf_mhz | 83.76 MHz | no row |  | schematic | E |
-| `ota2_loop` | ff_rc_high | pm_deg | 89.60 deg | ota2_pm, at least 60 | 29.60 deg | schematic | E |
-| `ota2_loop` | ff_rc_high | cm_pm_deg | 81.27 deg | ota2_cm_pm, at least 45 | 36.27 deg | schematic | E |
-| `ota2_loop` | ff_rc_high | tail_headroom_v | 0.67 V | no row |  | schematic | E |
-| `ota2_loop` | ss_rc_low | ugf_mhz | 115.9 MHz | no row |  | schematic | E |
-| `ota2_loop` | ss_rc_low | pm_deg | 92.18 deg | ota2_pm, at least 60 | 32.18 deg | schematic | E |
-| `ota2_loop` | ss_rc_low | cm_pm_deg | 82.49 deg | ota2_cm_pm, at least 45 | 37.49 deg | schematic | E |
-| `ota2_loop` | ss_rc_low | tail_headroom_v | 0.254 V | no row |  | schematic | E |
-| `startup` | ss_cold_hv | settle_us | 0.783 us | startup, at most 5 | 4.217 us | extracted core | B |
-| `startup` | ss_cold_hv | core_start_us | 0.00893 us | no row |  | extracted core | B |
-| `startup` | ff_hot_lv | settle_us | none: integrator 1 still 47.3 mV from vcm at 8 us | startup, at most 5 | miss | extracted core | B |
-| `startup` | ff_hot_lv | core_start_us | 0.0108 us | no row |  | extracted core | B |
-| `startup` | ff_rc_high | every figure | none: the run did not finish within its 30 minutes | startup, at most 5 | miss | extracted core | B, D |
-| `startup` | ss_rc_low | settle_us | none: integrator 1 still 27.0 mV from vcm at 8 us | startup, at most 5 | miss | extracted core | B |
-| `startup` | ss_rc_low | core_start_us | 0.0138 us | no row |  | extracted core | B |
-| `latch_threshold` | ss_cold_hv | latch_threshold_mv | 0 mV | no row |  | schematic | B |
-| `latch_threshold` | ss_cold_hv | latch_hysteresis_mv | 0 mV | no row |  | schematic | B |
-| `latch_threshold` | ss_cold_hv | trim_threshold_mv | 0 mV | no row |  | schematic | B |
-| `latch_threshold` | ss_cold_hv | strobe_delay_ns | 0.993 ns | no row |  | schematic | B |
-| `latch_threshold` | ss_cold_hv | latch_idd_ua | 23.54 uA | no row |  | schematic | B |
-| `latch_threshold` | ff_hot_lv | latch_threshold_mv | 0 mV | no row |  | schematic | B |
-| `latch_threshold` | ff_hot_lv | latch_hysteresis_mv | 0 mV | no row |  | schematic | B |
-| `latch_threshold` | ff_hot_lv | trim_threshold_mv | 0 mV | no row |  | schematic | B |
-| `latch_threshold` | ff_hot_lv | strobe_delay_ns | 1.172 ns | no row |  | schematic | B |
-| `latch_threshold` | ff_hot_lv | latch_idd_ua | 27.99 uA | no row |  | schematic | B |
-| `latch_threshold` | ff_rc_high | latch_threshold_mv | 0 mV | no row |  | schematic | B |
-| `latch_threshold` | ff_rc_high | latch_hysteresis_mv | 0 mV | no row |  | schematic | B |
-| `latch_threshold` | ff_rc_high | trim_threshold_mv | 0 mV | no row |  | schematic | B |
-| `latch_threshold` | ff_rc_high | strobe_delay_ns | 0.846 ns | no row |  | schematic | B |
-| `latch_threshold` | ff_rc_high | latch_idd_ua | 24.28 uA | no row |  | schematic | B |
-| `latch_threshold` | ss_rc_low | latch_threshold_mv | 0 mV | no row |  | schematic | B |
-| `latch_threshold` | ss_rc_low | latch_hysteresis_mv | 0 mV | no row |  | schematic | B |
-| `latch_threshold` | ss_rc_low | trim_threshold_mv | 0 mV | no row |  | schematic | B |
-| `latch_threshold` | ss_rc_low | strobe_delay_ns | 1.314 ns | no row |  | schematic | B |
-| `latch_threshold` | ss_rc_low | latch_idd_ua | 26.63 uA | no row |  | schematic | B |
-| `clockgen` | ss_cold_hv | nonoverlap_ns | 1.937 ns | no row |  | schematic | B |
-| `clockgen` | ss_cold_hv | lag_ns | 1.037 ns | no row |  | schematic | B |
-| `clockgen` | ss_cold_hv | skew_ns | 0.0506 ns | no row |  | schematic | B |
-| `clockgen` | ss_cold_hv | edge_ns | 0.126 ns | no row |  | schematic | B |
-| `clockgen` | ff_hot_lv | nonoverlap_ns | 1.216 ns | no row |  | schematic | B |
-| `clockgen` | ff_hot_lv | lag_ns | 0.651 ns | no row |  | schematic | B |
-| `clockgen` | ff_hot_lv | skew_ns | 0.0379 ns | no row |  | schematic | B |
-| `clockgen` | ff_hot_lv | edge_ns | 0.118 ns | no row |  | schematic | B |
-| `clockgen` | ff_rc_high | nonoverlap_ns | 1.545 ns | no row |  | schematic | B |
-| `clockgen` | ff_rc_high | lag_ns | 0.814 ns | no row |  | schematic | B |
-| `clockgen` | ff_rc_high | skew_ns | 0.0334 ns | no row |  | schematic | B |
-| `clockgen` | ff_rc_high | edge_ns | 0.105 ns | no row |  | schematic | B |
-| `clockgen` | ss_rc_low | nonoverlap_ns | 1.672 ns | no row |  | schematic | B |
-| `clockgen` | ss_rc_low | lag_ns | 0.89 ns | no row |  | schematic | B |
-| `clockgen` | ss_rc_low | skew_ns | 0.0583 ns | no row |  | schematic | B |
-| `clockgen` | ss_rc_low | edge_ns | 0.144 ns | no row |  | schematic | B |
+| `trim_range` | ss_cold_hv | range_mv | 27.83 mV | trim_range, at least 18 | 9.829 mV | extracted core | G |
+| `trim_range` | ss_cold_hv | untrimmed_mv | 0.3224 mV | no row |  | extracted core | G |
+| `trim_range` | ss_cold_hv | cm0 | 0.002151 V | no row |  | extracted core | G |
+| `trim_range` | ff_hot_lv | range_mv | 19.94 mV | trim_range, at least 18 | 1.944 mV | extracted core | G |
+| `trim_range` | ff_hot_lv | untrimmed_mv | 1.118 mV | no row |  | extracted core | G |
+| `trim_range` | ff_hot_lv | cm0 | -0.003289 V | no row |  | extracted core | G |
+| `trim_range` | ff_rc_high | range_mv | 24.82 mV | trim_range, at least 18 | 6.816 mV | extracted core | G |
+| `trim_range` | ff_rc_high | untrimmed_mv | 0.7427 mV | no row |  | extracted core | G |
+| `trim_range` | ff_rc_high | cm0 | 9.595e-05 V | no row |  | extracted core | G |
+| `trim_range` | ss_rc_low | range_mv | 21.14 mV | trim_range, at least 18 | 3.137 mV | extracted core | G |
+| `trim_range` | ss_rc_low | untrimmed_mv | 0.7807 mV | no row |  | extracted core | G |
+| `trim_range` | ss_rc_low | cm0 | -0.0005068 V | no row |  | extracted core | G |
+| `ota1_loop` | ss_cold_hv | ugf_mhz | 160.9 MHz | ota1_ugf, at least 100 | 60.86 MHz | extracted core | G |
+| `ota1_loop` | ss_cold_hv | pm_deg | 85.74 deg | ota1_pm, at least 60 | 25.74 deg | extracted core | G |
+| `ota1_loop` | ss_cold_hv | ugf_shift_pct | 1.323 % | ota1_ugf_shift, at most 5 | 3.677 % | extracted core | G |
+| `ota1_loop` | ss_cold_hv | pm_shift_pct | 0.3199 % | ota1_pm_shift, at most 5 | 4.68 % | extracted core | G |
+| `ota1_loop` | ss_cold_hv | cm_pm_deg | 81.12 deg | ota1_cm_pm, at least 45 | 36.12 deg | extracted core | G |
+| `ota1_loop` | ss_cold_hv | tail_vsd_v | 0.7706 V | no row |  | extracted core | G |
+| `ota1_loop` | ff_hot_lv | ugf_mhz | 149.4 MHz | ota1_ugf, at least 100 | 49.45 MHz | extracted core | G |
+| `ota1_loop` | ff_hot_lv | pm_deg | 89.01 deg | ota1_pm, at least 60 | 29.01 deg | extracted core | G |
+| `ota1_loop` | ff_hot_lv | ugf_shift_pct | 0.1142 % | ota1_ugf_shift, at most 5 | 4.886 % | extracted core | G |
+| `ota1_loop` | ff_hot_lv | pm_shift_pct | 0.06198 % | ota1_pm_shift, at most 5 | 4.938 % | extracted core | G |
+| `ota1_loop` | ff_hot_lv | cm_pm_deg | 90.15 deg | ota1_cm_pm, at least 45 | 45.15 deg | extracted core | G |
+| `ota1_loop` | ff_hot_lv | tail_vsd_v | 0.8479 V | no row |  | extracted core | G |
+| `ota1_loop` | ff_rc_high | every figure | none: the settling transient of phase 2 at code 64 stopped at 2.17 us (time step too small at node c1b) | ota1_ugf, ota1_pm, ota1_ugf_shift, ota1_pm_shift, ota1_cm_pm | miss | extracted core | G |
+| `ota1_loop` | ss_rc_low | ugf_mhz | 199.7 MHz | ota1_ugf, at least 100 | 99.68 MHz | extracted core | G |
+| `ota1_loop` | ss_rc_low | pm_deg | 86.95 deg | ota1_pm, at least 60 | 26.95 deg | extracted core | G |
+| `ota1_loop` | ss_rc_low | ugf_shift_pct | 0.2013 % | ota1_ugf_shift, at most 5 | 4.799 % | extracted core | G |
+| `ota1_loop` | ss_rc_low | pm_shift_pct | 0.08892 % | ota1_pm_shift, at most 5 | 4.911 % | extracted core | G |
+| `ota1_loop` | ss_rc_low | cm_pm_deg | 87.01 deg | ota1_cm_pm, at least 45 | 42.01 deg | extracted core | G |
+| `ota1_loop` | ss_rc_low | tail_vsd_v | 0.7005 V | no row |  | extracted core | G |
+| `ota1_loop` | ss_cold_hv | every figure | none: the operating point after the settling transient of phase 1 at code 64 did not converge (gmin stepping, source stepping and the transient operating point failed) | ota1_ugf, ota1_pm, ota1_ugf_shift, ota1_pm_shift, ota1_cm_pm | miss | schematic | H |
+| `ota1_loop` | ff_hot_lv | ugf_mhz | 179.3 MHz | ota1_ugf, at least 100 | 79.26 MHz | schematic | H |
+| `ota1_loop` | ff_hot_lv | pm_deg | 91.36 deg | ota1_pm, at least 60 | 31.36 deg | schematic | H |
+| `ota1_loop` | ff_hot_lv | ugf_shift_pct | 0.1534 % | ota1_ugf_shift, at most 5 | 4.847 % | schematic | H |
+| `ota1_loop` | ff_hot_lv | pm_shift_pct | 0.04486 % | ota1_pm_shift, at most 5 | 4.955 % | schematic | H |
+| `ota1_loop` | ff_hot_lv | cm_pm_deg | 90.67 deg | ota1_cm_pm, at least 45 | 45.67 deg | schematic | H |
+| `ota1_loop` | ff_hot_lv | tail_vsd_v | 0.8506 V | no row |  | schematic | H |
+| `ota1_loop` | ff_rc_high | every figure | none: the operating point of phase 1 at code 127 put the output common mode 0.584 V from vcm, while its transient had settled 1.9 mV from vcm | ota1_ugf, ota1_pm, ota1_ugf_shift, ota1_pm_shift, ota1_cm_pm | miss | schematic | H |
+| `ota1_loop` | ss_rc_low | every figure | none: the operating point of phase 1 at code 0 put the output common mode 0.229 V from vcm, while its transient had settled 3.3 mV from vcm | ota1_ugf, ota1_pm, ota1_ugf_shift, ota1_pm_shift, ota1_cm_pm | miss | schematic | H |
+| `ota2_loop` | ss_cold_hv | ugf_mhz | 92.9 MHz | no row |  | schematic | G |
+| `ota2_loop` | ss_cold_hv | pm_deg | 90.67 deg | ota2_pm, at least 60 | 30.67 deg | schematic | G |
+| `ota2_loop` | ss_cold_hv | cm_pm_deg | 79.46 deg | ota2_cm_pm, at least 45 | 34.46 deg | schematic | G |
+| `ota2_loop` | ss_cold_hv | tail_headroom_v | 0.5316 V | no row |  | schematic | G |
+| `ota2_loop` | ff_hot_lv | ugf_mhz | 84.93 MHz | no row |  | schematic | G |
+| `ota2_loop` | ff_hot_lv | pm_deg | 93.73 deg | ota2_pm, at least 60 | 33.73 deg | schematic | G |
+| `ota2_loop` | ff_hot_lv | cm_pm_deg | 84.61 deg | ota2_cm_pm, at least 45 | 39.61 deg | schematic | G |
+| `ota2_loop` | ff_hot_lv | tail_headroom_v | 0.3417 V | no row |  | schematic | G |
+| `ota2_loop` | ff_rc_high | ugf_mhz | 83.76 MHz | no row |  | schematic | G |
+| `ota2_loop` | ff_rc_high | pm_deg | 89.6 deg | ota2_pm, at least 60 | 29.6 deg | schematic | G |
+| `ota2_loop` | ff_rc_high | cm_pm_deg | 81.27 deg | ota2_cm_pm, at least 45 | 36.27 deg | schematic | G |
+| `ota2_loop` | ff_rc_high | tail_headroom_v | 0.67 V | no row |  | schematic | G |
+| `ota2_loop` | ss_rc_low | ugf_mhz | 115.9 MHz | no row |  | schematic | G |
+| `ota2_loop` | ss_rc_low | pm_deg | 92.18 deg | ota2_pm, at least 60 | 32.18 deg | schematic | G |
+| `ota2_loop` | ss_rc_low | cm_pm_deg | 82.49 deg | ota2_cm_pm, at least 45 | 37.49 deg | schematic | G |
+| `ota2_loop` | ss_rc_low | tail_headroom_v | 0.2541 V | no row |  | schematic | G |
+| `startup` | ss_cold_hv | settle_us | 0.8 us | startup, at most 5 | 4.2 us | extracted core | G |
+| `startup` | ss_cold_hv | core_start_us | 0.008999 us | no row |  | extracted core | G |
+| `startup` | ff_hot_lv | settle_us | 0.7926 us | startup, at most 5 | 4.207 us | extracted core | G |
+| `startup` | ff_hot_lv | core_start_us | 0.01077 us | no row |  | extracted core | G |
+| `startup` | ff_rc_high | settle_us | 0.7682 us | startup, at most 5 | 4.232 us | extracted core | G |
+| `startup` | ff_rc_high | core_start_us | 0.007114 us | no row |  | extracted core | G |
+| `startup` | ss_rc_low | settle_us | 0.8443 us | startup, at most 5 | 4.156 us | extracted core | G |
+| `startup` | ss_rc_low | core_start_us | 0.01388 us | no row |  | extracted core | G |
+| `latch_threshold` | ss_cold_hv | latch_threshold_mv | 0 mV | no row |  | schematic | G |
+| `latch_threshold` | ss_cold_hv | latch_hysteresis_mv | 0 mV | no row |  | schematic | G |
+| `latch_threshold` | ss_cold_hv | trim_threshold_mv | 0 mV | no row |  | schematic | G |
+| `latch_threshold` | ss_cold_hv | strobe_delay_ns | 1.01 ns | no row |  | schematic | G |
+| `latch_threshold` | ss_cold_hv | latch_idd_ua | 23.55 uA | no row |  | schematic | G |
+| `latch_threshold` | ff_hot_lv | latch_threshold_mv | 0 mV | no row |  | schematic | G |
+| `latch_threshold` | ff_hot_lv | latch_hysteresis_mv | 0 mV | no row |  | schematic | G |
+| `latch_threshold` | ff_hot_lv | trim_threshold_mv | 0 mV | no row |  | schematic | G |
+| `latch_threshold` | ff_hot_lv | strobe_delay_ns | 1.181 ns | no row |  | schematic | G |
+| `latch_threshold` | ff_hot_lv | latch_idd_ua | 27.95 uA | no row |  | schematic | G |
+| `latch_threshold` | ff_rc_high | latch_threshold_mv | 0 mV | no row |  | schematic | G |
+| `latch_threshold` | ff_rc_high | latch_hysteresis_mv | 0 mV | no row |  | schematic | G |
+| `latch_threshold` | ff_rc_high | trim_threshold_mv | 0 mV | no row |  | schematic | G |
+| `latch_threshold` | ff_rc_high | strobe_delay_ns | 0.859 ns | no row |  | schematic | G |
+| `latch_threshold` | ff_rc_high | latch_idd_ua | 24.33 uA | no row |  | schematic | G |
+| `latch_threshold` | ss_rc_low | latch_threshold_mv | 0 mV | no row |  | schematic | G |
+| `latch_threshold` | ss_rc_low | latch_hysteresis_mv | 0 mV | no row |  | schematic | G |
+| `latch_threshold` | ss_rc_low | trim_threshold_mv | 0 mV | no row |  | schematic | G |
+| `latch_threshold` | ss_rc_low | strobe_delay_ns | 1.323 ns | no row |  | schematic | G |
+| `latch_threshold` | ss_rc_low | latch_idd_ua | 26.52 uA | no row |  | schematic | G |
+| `clockgen` | ss_cold_hv | nonoverlap_ns | 1.937 ns | no row |  | schematic | G |
+| `clockgen` | ss_cold_hv | lag_ns | 1.037 ns | no row |  | schematic | G |
+| `clockgen` | ss_cold_hv | skew_ns | 0.0506 ns | no row |  | schematic | G |
+| `clockgen` | ss_cold_hv | edge_ns | 0.1264 ns | no row |  | schematic | G |
+| `clockgen` | ff_hot_lv | nonoverlap_ns | 1.216 ns | no row |  | schematic | G |
+| `clockgen` | ff_hot_lv | lag_ns | 0.6512 ns | no row |  | schematic | G |
+| `clockgen` | ff_hot_lv | skew_ns | 0.0379 ns | no row |  | schematic | G |
+| `clockgen` | ff_hot_lv | edge_ns | 0.1179 ns | no row |  | schematic | G |
+| `clockgen` | ff_rc_high | nonoverlap_ns | 1.545 ns | no row |  | schematic | G |
+| `clockgen` | ff_rc_high | lag_ns | 0.8137 ns | no row |  | schematic | G |
+| `clockgen` | ff_rc_high | skew_ns | 0.0334 ns | no row |  | schematic | G |
+| `clockgen` | ff_rc_high | edge_ns | 0.1051 ns | no row |  | schematic | G |
+| `clockgen` | ss_rc_low | nonoverlap_ns | 1.672 ns | no row |  | schematic | G |
+| `clockgen` | ss_rc_low | lag_ns | 0.8897 ns | no row |  | schematic | G |
+| `clockgen` | ss_rc_low | skew_ns | 0.0583 ns | no row |  | schematic | G |
+| `clockgen` | ss_rc_low | edge_ns | 0.1445 ns | no row |  | schematic | G |
 
 ## Misses
 
-Every miss at the crossings has one of two causes.
-
-- OTA1's output common mode sits up to 48 mV above vcm at the hot, low-resistance crossings on the extracted core, and 20.06 mV above it at ff_hot_lv on the schematic. `ota1_loop` refuses an operating point more than 20 mV from vcm and gives none of the OTA1 rows, and `startup` waits in vain for integrator 1 to enter its 20 mV band. The trim ladder takes a fixed current from the reference, while the OTA's folding nodes follow the constant-gm bias. The current that the sinks must carry is therefore a share of the replica current that changes with the corner, while vbn sets a fixed share, and the extracted wiring of the CMFB sense nodes doubles the error at the output. The same error (29.4 mV) stops `ota1_loop` at ff_cold, one of the CI corners. No fix within one leaf was found. The design note OTA1 output common mode at hot, low-resistance corners gives the figures and the candidate fixes. OTA1 now has a sink bias of its own (design note OTA1 output common mode). On the extracted core `ota1_loop` then gives every OTA1 row at ff_hot_lv (UGF 149.4 MHz, PM 89.0 deg, CMFB PM 90.1 deg) and at ss_rc_low (199.7 MHz, 87.0 deg, 87.0 deg), and `startup` settles in 0.793 and 0.844 us there (commits c260cf9 to 16f3a9e). Run F repeats the other two crossings. At ss_cold_hv every OTA1 row is met. At ff_rc_high five of the six settling transients finished, with the output common mode within 0.14 mV of vcm, but the one of phase 2 at code 64 stopped at 2.17 us with a time step too small at the CMFB clock node c1b, so the bench printed no figure. This is the Newton failure of the cold ff nfet model that the design note Clock generator run time at ff_rc_high describes; the same deck passes at ff_cold in CI.
-- `startup` at ff_rc_high did not finish within the 30 minutes that a run may take, in run B or in run D. At ff_rc_high the clock generator alone needed 110,530 iterations over its 2 us run against 17,153 to 22,918 at the other crossings (`clockgen`, run B), because Newton fails to converge on the ff nfet model at -40 C (L 0.15 um, W 0.84 um and up) where such devices drive a few femtofarads after each clock edge (design note Clock generator run time at ff_rc_high). The runs shared the machine with other jobs (load average 8 to 14 on 8 cores).
+- `ota1_loop` on the extracted core at ff_rc_high gives no figure. The settling transient of phase 2 at code 64 stops at 2.17 us with a time step too small at the CMFB clock node c1b, in run G as in run F. The other five transients settle. This is the Newton failure of the kit's ff nfet model at -40 C that the design note Clock generator run time at ff_rc_high describes. The failure moves with the history of the run rather than with the circuit. Cut to that one transient (run K), the deck passes it. With `method=gear` (run I) the transient of phase 1 at code 0 stops at 0.71 us, and with `itl4=100` (run J) that of phase 2 at code 0 stops at 0.96 us, each at c1b. The same deck passes at ff_cold in CI.
+- `ota1_loop` on the schematic trim core (runs H and L) gives no figure at ss_cold_hv, ff_rc_high and ss_rc_low, and none at the CI corner ss_cold either. Every settling transient settles within 3.4 mV of vcm. In one or two of the six phase and code settings, however, the operating point that the bench then takes with the CMFB gate held (gmin stepping and source stepping fail first) lands 0.23 to 0.58 V from vcm at ff_rc_high, ss_rc_low and ss_cold, or does not converge at all at ss_cold_hv. The bench refuses an operating point more than 20 mV from vcm. The extracted core passes at every CI corner and at three of the four crossings, and its operating points need no gmin stepping. Run C on commit b576172, before OTA1 had a sink bias of its own, gave every OTA1 row on the schematic at ss_cold_hv, ff_rc_high and ss_rc_low. Held at a fixed gate voltage, the output common mode of the folded cascode has the DC gain of the CMFB loop, so Newton can reach a second solution near a rail once its plain iteration fails. The cause of the failure on the schematic alone is not found.
 
 ## Other findings
 
-- The trim range is smallest at ff_hot_lv (19.36 mV, 1.36 mV above its row). The OTA's bias current, and with it gm1, is highest there, while the ladder current stays fixed.
+- Start-up at ff_rc_high now settles in 0.768 us (run G, 849 s). It did not finish within its 30 minutes in runs B and D on commit b576172.
+- The trim range is smallest at ff_hot_lv (19.94 mV, 1.94 mV above its row). The OTA's bias current, and with it gm1, is highest there, while the ladder current stays fixed.
 - OTA2's tail headroom is 0.254 V at ss_rc_low, just above the 0.25 V that the architecture budgets at ss_cold.
-- The extracted core takes 13 to 15 % off OTA1's unity-gain frequency against the schematic at the same crossing.
-- The latch of the nominal die has a threshold of 0 mV on both paths at every crossing (resolved to 0.25 mV on the normal path and 1 mV on the trim path) and decides within 1.32 ns of the strobe.
+- The latch of the nominal die has a threshold of 0 mV on both paths at every crossing (resolved to 0.25 mV on the normal path and 1 mV on the trim path) and decides within 1.33 ns of the strobe.
 
 ## Run times
 
-The times are those of each run of one testbench at one crossing, one core each, from the time stamps of the deck and the log that signoff writes.
+The times are those of each run of one testbench at one crossing in run G, one core each, from the time stamps of the deck and the log that signoff writes. Six runs shared the 8 cores.
 
-| Testbench | ss_cold_hv | ff_hot_lv | ff_rc_high | ss_rc_low | Run |
-|---|---|---|---|---|---|
-| `trim_range` | 102 s | 98 s | 99 s | 97 s | B |
-| `ota1_loop`, extracted core | 847 s | 873 s | 748 s | 722 s | A |
-| `ota1_loop`, schematic | 399 s | 479 s | 509 s | 505 s | C |
-| `ota2_loop` | 158 s | 147 s | 173 s | 95 s | A |
-| `ota2_loop`, four crossings in one run | 315 s in all | | | | E |
-| `startup` | 1249 s | 917 s | over 1800 s (B and D) | 914 s | B, D |
-| `latch_threshold` | 64 s | 45 s | 62 s | 47 s | B |
-| `clockgen` | 102 s | 92 s | 101 s | 66 s | B |
-
-These are two to five times the times in the project overview, which were taken on the schematic core with fewer jobs on the machine.
+| Testbench | ss_cold_hv | ff_hot_lv | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|
+| `trim_range` | 28 s | 32 s | 42 s | 47 s |
+| `ota1_loop`, extracted core | 1521 s | 630 s | 751 s | 587 s |
+| `ota2_loop` | 112 s | 119 s | 88 s | 85 s |
+| `startup` | 592 s | 484 s | 849 s | 420 s |
+| `latch_threshold` | 40 s | 46 s | 38 s | 39 s |
+| `clockgen` | 60 s | 58 s | 89 s | 55 s |
