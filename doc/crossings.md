@@ -77,7 +77,7 @@ The margin is the distance from the row's limit, positive where the row is met. 
 | `ota1_loop` | ss_rc_low | pm_shift_pct | 0.08892 % | ota1_pm_shift, at most 5 | 4.911 % | extracted core | G |
 | `ota1_loop` | ss_rc_low | cm_pm_deg | 87.01 deg | ota1_cm_pm, at least 45 | 42.01 deg | extracted core | G |
 | `ota1_loop` | ss_rc_low | tail_vsd_v | 0.7005 V | no row |  | extracted core | G |
-| `ota1_loop` | ss_cold_hv | every figure | none: the operating point after the settling transient of phase 1 at code 64 did not converge (gmin stepping, source stepping and the transient operating point failed) | ota1_ugf, ota1_pm, ota1_ugf_shift, ota1_pm_shift, ota1_cm_pm | miss | schematic | H |
+| `ota1_loop` | ss_cold_hv | every figure | none: the operating point of phase 1 at code 0 put the output common mode 0.200 V below vcm, and that at code 64 did not converge (gmin stepping, source stepping and the transient operating point failed), while the transients had settled 2.5 mV from vcm | ota1_ugf, ota1_pm, ota1_ugf_shift, ota1_pm_shift, ota1_cm_pm | miss | schematic | H |
 | `ota1_loop` | ff_hot_lv | ugf_mhz | 179.3 MHz | ota1_ugf, at least 100 | 79.26 MHz | schematic | H |
 | `ota1_loop` | ff_hot_lv | pm_deg | 91.36 deg | ota1_pm, at least 60 | 31.36 deg | schematic | H |
 | `ota1_loop` | ff_hot_lv | ugf_shift_pct | 0.1534 % | ota1_ugf_shift, at most 5 | 4.847 % | schematic | H |
@@ -150,7 +150,7 @@ The margin is the distance from the row's limit, positive where the row is met. 
 ## Misses
 
 - `ota1_loop` on the extracted core at ff_rc_high gives no figure. The settling transient of phase 2 at code 64 stops at 2.17 us with a time step too small at the CMFB clock node c1b, in run G as in run F. The other five transients settle. This is the Newton failure of the kit's ff nfet model at -40 C that the design note Clock generator run time at ff_rc_high describes. The failure moves with the history of the run rather than with the circuit. Cut to that one transient (run K), the deck passes it. With `method=gear` (run I) the transient of phase 1 at code 0 stops at 0.71 us, and with `itl4=100` (run J) that of phase 2 at code 0 stops at 0.96 us, each at c1b. The same deck passes at ff_cold in CI.
-- `ota1_loop` on the schematic trim core (runs H and L) gives no figure at ss_cold_hv, ff_rc_high and ss_rc_low, and none at the CI corner ss_cold either. Every settling transient settles within 3.4 mV of vcm. In one or two of the six phase and code settings, however, the operating point that the bench then takes with the CMFB gate held (gmin stepping and source stepping fail first) lands 0.23 to 0.58 V from vcm at ff_rc_high, ss_rc_low and ss_cold, or does not converge at all at ss_cold_hv. The bench refuses an operating point more than 20 mV from vcm. The extracted core passes at every CI corner and at three of the four crossings, and its operating points need no gmin stepping. Run C on commit b576172, before OTA1 had a sink bias of its own, gave every OTA1 row on the schematic at ss_cold_hv, ff_rc_high and ss_rc_low. Held at a fixed gate voltage, the output common mode of the folded cascode has the DC gain of the CMFB loop, so Newton can reach a second solution near a rail once its plain iteration fails. The cause of the failure on the schematic alone is not found.
+- `ota1_loop` on the schematic trim core (runs H and L) gives no figure at ss_cold_hv, ff_rc_high and ss_rc_low, and none at the CI corner ss_cold either. Every settling transient settles within 3.4 mV of vcm. In one or two of the six phase and code settings, however, the operating point that the bench then takes with the CMFB gate held (gmin stepping and source stepping fail first) lands 0.20 to 0.58 V from vcm, or at ss_cold_hv also does not converge at all. The bench refuses an operating point more than 20 mV from vcm. The extracted core passes at every CI corner and at three of the four crossings, and its operating points need no gmin stepping. Run C on commit b576172, before OTA1 had a sink bias of its own, gave every OTA1 row on the schematic at ss_cold_hv, ff_rc_high and ss_rc_low. Held at a fixed gate voltage, the output common mode of the folded cascode has the DC gain of the CMFB loop, so Newton can reach a second solution near a rail once its plain iteration fails. The cause of the failure on the schematic alone is not found.
 
 ## Other findings
 

@@ -1,0 +1,24 @@
+# OTA1 loop testbench on the schematic trim core
+
+## Failure
+
+`ota1_loop` on the schematic trim core gives no figure at the CI corner ss_cold (`signoff sim signoff/abetrim.toml ota1_loop --corner ss_cold --schematic --samples 0`, commit e115244) and at the crossings ss_cold_hv, ff_rc_high and ss_rc_low (run H of the guide Corner crossings, commit 5a50afc). The extracted core, on which the OTA1 rows are judged, passes at every CI corner and at three of the four crossings.
+
+## What is known
+
+The bench settles the CMFB and summing nodes with a clocked transient, then holds the CMFB gate at its settled value and takes an operating point for the AC analysis. Every settling transient ends within 3.4 mV of vcm. The operating points are where the runs fail, in one or two of the six phase and code settings of each run, all of them in phase 1.
+
+| Run | Setting | Transient, output common mode from vcm | Operating point |
+|---|---|---|---|
+| ss_cold | phase 1, code 0 | 2.9 mV | 0.483 V |
+| ss_cold | phase 1, code 127 | 2.9 mV | 0.528 V |
+| ss_cold_hv | phase 1, code 0 | 2.5 mV | -0.200 V |
+| ss_cold_hv | phase 1, code 64 | 2.4 mV | no convergence |
+| ff_rc_high | phase 1, code 127 | -1.9 mV | 0.584 V |
+| ss_rc_low | phase 1, code 0 | -3.3 mV | 0.229 V |
+
+Each failing operating point comes after dynamic gmin stepping, true gmin stepping and source stepping have failed, and ngspice has fallen back to its transient operating point. The operating points of the extracted core need no stepping at these corners. With the CMFB gate held, the output common mode of the folded cascode sees the full DC gain of the CMFB path, so once plain Newton iteration fails, the stepping methods can end on a second solution near a rail.
+
+## Fix
+
+None yet. The bench refuses every operating point more than 20 mV from vcm, so no wrong figure is printed. The row ota1-loop-schematic in `signoff/pending` holds the failure open.
