@@ -2,7 +2,7 @@
 
 ## Failure
 
-`.ci/run` takes 105 to 108 minutes on the 8 cores of CI against the 30 minutes aimed at, and single runs take longer than the 25 minutes aimed at. The `modulator` bench takes 39 to 61 minutes a corner and `model_dc` 28 minutes. The figures come from the CI run of commit 4999c22 (108 minutes in its rehearsal on a clean clone, 105 minutes in CI).
+`.ci/run` takes 105 to 108 minutes on the 8 cores of CI against the 30 minutes aimed at, and single runs take longer than the 25 minutes aimed at. The `modulator` bench takes 39 to 61 minutes a corner and `model_dc` 28 minutes. The figures come from the CI run of commit 4999c22 (108 minutes in its rehearsal on a clean clone). CI took 105 minutes for commit f121422, and the rehearsal of commit f684036 took 97 minutes.
 
 ## Cause
 
