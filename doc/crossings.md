@@ -31,7 +31,7 @@ The configuration `sweeps/crossings.toml` includes `signoff/abetrim.toml`, adds 
 
 ## Results
 
-Runs G and H are the two commands of `make crossings` on commit 5a50afc, run with more cores than the target gives them. Runs A to F on earlier commits are superseded by them and are kept in the history of this guide. The last of them, run F, ran `ota1_loop` on the extracted core at ss_cold_hv and ff_rc_high on commit 572da19. Runs I and J repeat its deck at ff_rc_high with one simulator option added each, run K runs the same deck cut to one transient, and run L runs `ota1_loop` on the schematic at the CI corner ss_cold.
+Runs G and H are the two commands of `make crossings` on commit 5a50afc, run with more cores than the target gives them. Runs A to F on earlier commits are superseded by them and are kept in the history of this guide. The last of them, run F, ran `ota1_loop` on the extracted core at ss_cold_hv and ff_rc_high on commit 572da19. Runs I and J repeat its deck at ff_rc_high with one simulator option added each, and run K runs the same deck cut to one transient. These three ran with ngspice directly in a scratch folder, without the `.spiceinit` that signoff writes (ngbehavior=hsa among others), so they are not the same simulation as signoff's runs. Run L runs `ota1_loop` on the schematic at the CI corner ss_cold. Runs M to P tried a change of the bench's DC return, which was not taken (design note OTA1 loop testbench on the schematic trim core).
 
 | Run | Command | Wall time |
 |---|---|---|
@@ -149,7 +149,7 @@ The margin is the distance from the row's limit, positive where the row is met. 
 
 ## Misses
 
-- `ota1_loop` on the extracted core at ff_rc_high gives no figure. The settling transient of phase 2 at code 64 stops at 2.17 us with a time step too small at the CMFB clock node c1b, in run G as in run F. The other five transients settle. This is the Newton failure of the kit's ff nfet model at -40 C that the design note Clock generator run time at ff_rc_high describes. The failure moves with the history of the run rather than with the circuit. Cut to that one transient (run K), the deck passes it. With `method=gear` (run I) the transient of phase 1 at code 0 stops at 0.71 us, and with `itl4=100` (run J) that of phase 2 at code 0 stops at 0.96 us, each at c1b. The same deck passes at ff_cold in CI.
+- `ota1_loop` on the extracted core at ff_rc_high gives no figure. The settling transient of phase 2 at code 64 stops at 2.17 us with a time step too small at the CMFB clock node c1b, in run G as in run F. The other five transients settle. This is the Newton failure of the kit's ff nfet model at -40 C that the design note Clock generator run time at ff_rc_high describes. In copies run without signoff's `.spiceinit`, the deck cut to that one transient passes it (run K), while with `method=gear` (run I) the transient of phase 1 at code 0 stops at 0.71 us, and with `itl4=100` (run J) that of phase 2 at code 0 stops at 0.96 us, each at c1b. With the DC return of the differential output only (run N), ff_rc_high gives every OTA1 row and ff_hot_lv stops instead. The same deck passes at ff_cold in CI.
 - `ota1_loop` on the schematic trim core (runs H and L) gives no figure at ss_cold_hv, ff_rc_high and ss_rc_low, and none at the CI corner ss_cold either. Every settling transient settles within 3.4 mV of vcm. In one or two of the six phase and code settings, however, the operating point that the bench then takes with the CMFB gate held (gmin stepping and source stepping fail first) lands 0.20 to 0.58 V from vcm, or at ss_cold_hv also does not converge at all. The bench refuses an operating point more than 20 mV from vcm. The extracted core passes at every CI corner and at three of the four crossings, and its operating points need no gmin stepping. Run C on commit b576172, before OTA1 had a sink bias of its own, gave every OTA1 row on the schematic at ss_cold_hv, ff_rc_high and ss_rc_low. Held at a fixed gate voltage, the output common mode of the folded cascode has the DC gain of the CMFB loop, so Newton can reach a second solution near a rail once its plain iteration fails. The cause of the failure on the schematic alone is not found.
 
 ## Other findings
