@@ -43,7 +43,7 @@ The trim core is simulated from its extracted layout (capacitance only) and ever
 
 1. The model's parameters come from decks of the extracted trim core and the other schematics at the row's corner, and its noise from .noise estimates: 222 uV rms a clock at the input (kT/C of Cs1 and OTA1) and 266.5 uV rms a decision at the latch (guide Latch noise in the model). Without either noise term the model gives 58.41 dB at ss_hot, so at this level the quantization noise and the loop's own errors set the SNDR. `model_dc` holds code 58, which the search finds on the nominal die at tt.
 
-The goal range_sigmas (trim range over untrimmed sigma, at least 6) is 19.70 / 2.484 = 7.93. All four planted faults were caught, and `signoff run` ended SIGNOFF PASS for both `signoff/abetrim.toml` and `signoff/trimcore.toml`; `.ci/run` exited 0 after 108 minutes. Its rehearsal on a clean clone of commit f684036 gave the same figures and exited 0 after 97 minutes. The nominal die trims to code 58 at every corner. Outside CI, `make trim-record` ran the trim bench on 30 mismatch samples at each of the four corners (commit 3803eb8 for tt and ss_hot, 3b29925 for ss_cold and ff_cold), and all 120 samples met the 1 mV. The worst read 0.371 mV at tt, 0.486 mV at ss_cold, 0.619 mV at ss_hot and 0.368 mV at ff_cold (`doc/trim_record.md`). At the crossings of the corner ranges (guide Corner crossings, outside CI, commit 5a50afc), the trim range, OTA2's rows and the start-up are met at all four, and OTA1's rows on the extracted core at three of them. At ff_rc_high one of OTA1's settling transients stops, because Newton fails on the kit's ff nfet model at -40 C (design note Clock generator run time at ff_rc_high). On the schematic trim core, `ota1_loop` gives no figure at ss_cold and at three crossings, because its operating point with the CMFB gate held lands far from vcm (`signoff/pending`). The trim logic passed its Icarus bench around the real-number trim path with 0 failures in 4621 cases and no unknown output after reset.
+The goal range_sigmas (trim range over untrimmed sigma, at least 6) is 19.70 / 2.484 = 7.93. All four planted faults were caught, and `signoff run` ended SIGNOFF PASS for both `signoff/abetrim.toml` and `signoff/trimcore.toml`; `.ci/run` exited 0 after 108 minutes. A second `.ci/run` on a clean clone of commit f684036 gave the same figures and exited 0 after 97 minutes. The nominal die trims to code 58 at every corner. Outside CI, `make trim-record` ran the trim bench on 30 mismatch samples at each of the four corners (commit 3803eb8 for tt and ss_hot, 3b29925 for ss_cold and ff_cold), and all 120 samples met the 1 mV. The worst read 0.371 mV at tt, 0.486 mV at ss_cold, 0.619 mV at ss_hot and 0.368 mV at ff_cold (`doc/trim_record.md`). At the crossings of the corner ranges (guide Corner crossings, outside CI, commit 5a50afc), the trim range, OTA2's rows and the start-up are met at all four, and OTA1's rows on the extracted core at three of them. At ff_rc_high one of OTA1's settling transients stops, because Newton fails on the kit's ff nfet model at -40 C (design note Clock generator run time at ff_rc_high). On the schematic trim core, `ota1_loop` gives no figure at ss_cold and at three crossings, because its operating point with the CMFB gate held lands far from vcm (`signoff/pending`). The trim logic passed its Icarus bench around the real-number trim path with 0 failures in 4621 cases and no unknown output after reset.
 
 ## Using it
 

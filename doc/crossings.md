@@ -31,7 +31,7 @@ The configuration `sweeps/crossings.toml` includes `signoff/abetrim.toml`, adds 
 
 ## Results
 
-Runs G and H are the two commands of `make crossings` on commit 5a50afc, run with more cores than the target gives them. Runs A to F on earlier commits are superseded by them and are kept in the history of this guide. The last of them, run F, ran `ota1_loop` on the extracted core at ss_cold_hv and ff_rc_high on commit 572da19. Runs I and J repeat its deck at ff_rc_high with one simulator option added each, and run K runs the same deck cut to one transient. These three ran with ngspice directly in a scratch folder, without the `.spiceinit` that signoff writes (ngbehavior=hsa among others), so they are not the same simulation as signoff's runs. Run L runs `ota1_loop` on the schematic at the CI corner ss_cold. Runs M to P tried a change of the bench's DC return, which was not taken (design note OTA1 loop testbench on the schematic trim core).
+Runs G and H are the two commands of `make crossings` on commit 5a50afc, run with more cores than the target gives them. Runs A to F on earlier commits are superseded by them and are kept in the history of this guide. The last of them, run F, ran `ota1_loop` on the extracted core at ss_cold_hv and ff_rc_high on commit 572da19. Runs I and J repeat its deck at ff_rc_high with one simulator option added each, and run K runs the same deck cut to one transient. These three ran with ngspice directly in a scratch folder, without the `.spiceinit` that signoff writes (ngbehavior=hsa among others), so they are not the same simulation as signoff's runs. Run L runs `ota1_loop` on the schematic at the CI corner ss_cold. Runs M to P ran on commit 2a803e9 with the DC return of `benches/ota1_loop.sp` changed to the differential output only, a change that was not taken (design note OTA1 loop testbench on the schematic trim core). Their figures are not in the table below.
 
 | Run | Command | Wall time |
 |---|---|---|
@@ -41,6 +41,10 @@ Runs G and H are the two commands of `make crossings` on commit 5a50afc, run wit
 | J | run F's deck at ff_rc_high with `itl4=100` added | stopped after its fourth transient failed |
 | K | run F's deck at ff_rc_high cut to the transient of phase 2 at code 64 | 2 min |
 | L | `signoff sim signoff/abetrim.toml ota1_loop --corner ss_cold --schematic --samples 0 -j 1` on commit e115244 | 10 min |
+| M | `signoff sim sweeps/crossings.toml ota1_loop --corner ss_cold_hv,ff_hot_lv,ff_rc_high,ss_rc_low --samples 0 --schematic -j 3`, with the tried DC return | 9 min |
+| N | `signoff sim sweeps/crossings.toml ota1_loop --corner ss_cold_hv,ff_hot_lv,ff_rc_high,ss_rc_low --samples 0 -j 4`, with the tried DC return | 19 min |
+| O | `signoff sim signoff/abetrim.toml ota1_loop --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 4`, with the tried DC return | 11 min |
+| P | `signoff sim signoff/abetrim.toml ota1_loop --corner ss_cold --schematic --samples 0 -j 1`, with the tried DC return | 34 min |
 
 The margin is the distance from the row's limit, positive where the row is met. A figure marked "no row" is printed for the record only (untrimmed_mv is judged only as the sigma of 30 samples). Names and units are those that the testbench prints, and cm0 is the output common-mode error of `trim_range` at code 0.
 
@@ -150,12 +154,12 @@ The margin is the distance from the row's limit, positive where the row is met. 
 ## Misses
 
 - `ota1_loop` on the extracted core at ff_rc_high gives no figure. The settling transient of phase 2 at code 64 stops at 2.17 us with a time step too small at the CMFB clock node c1b, in run G as in run F. The other five transients settle. This is the Newton failure of the kit's ff nfet model at -40 C that the design note Clock generator run time at ff_rc_high describes. In copies run without signoff's `.spiceinit`, the deck cut to that one transient passes it (run K), while with `method=gear` (run I) the transient of phase 1 at code 0 stops at 0.71 us, and with `itl4=100` (run J) that of phase 2 at code 0 stops at 0.96 us, each at c1b. With the DC return of the differential output only (run N), ff_rc_high gives every OTA1 row and ff_hot_lv stops instead. The same deck passes at ff_cold in CI.
-- `ota1_loop` on the schematic trim core (runs H and L) gives no figure at ss_cold_hv, ff_rc_high and ss_rc_low, and none at the CI corner ss_cold either. Every settling transient settles within 3.4 mV of vcm. In one or two of the six phase and code settings, however, the operating point that the bench then takes with the CMFB gate held (gmin stepping and source stepping fail first) lands 0.20 to 0.58 V from vcm, or at ss_cold_hv also does not converge at all. The bench refuses an operating point more than 20 mV from vcm. The extracted core passes at every CI corner and at three of the four crossings, and its operating points need no gmin stepping. Run C on commit b576172, before OTA1 had a sink bias of its own, gave every OTA1 row on the schematic at ss_cold_hv, ff_rc_high and ss_rc_low. Held at a fixed gate voltage, the output common mode of the folded cascode has the DC gain of the CMFB loop, so Newton can reach a second solution near a rail once its plain iteration fails. The cause of the failure on the schematic alone is not found.
+- `ota1_loop` on the schematic trim core (runs H and L) gives no figure at ss_cold_hv, ff_rc_high and ss_rc_low, and none at the CI corner ss_cold either. Every settling transient settles within 3.4 mV of vcm. In one or two of the six phase and code settings, however, the operating point that the bench then takes with the CMFB gate held (gmin stepping and source stepping fail first) lands 0.20 to 0.58 V from vcm, or at ss_cold_hv also does not converge at all. The bench refuses an operating point more than 20 mV from vcm. The extracted core passes at every CI corner and at three of the four crossings, and its operating points need no gmin stepping. Run C on commit b576172, before OTA1 had a sink bias of its own, gave every OTA1 row on the schematic at ss_cold_hv, ff_rc_high and ss_rc_low. A second solution of the operating point with the CMFB gate held is suspected, but it is not shown, and the cause of the failure on the schematic alone is not found.
 
 ## Other findings
 
 - Start-up at ff_rc_high now settles in 0.768 us (run G, 849 s). It did not finish within its 30 minutes in runs B and D on commit b576172.
-- The trim range is smallest at ff_hot_lv (19.94 mV, 1.94 mV above its row). The OTA's bias current, and with it gm1, is highest there, while the ladder current stays fixed.
+- The trim range is smallest at ff_hot_lv (19.94 mV, 1.94 mV above its row). The constant-gm core sets gm1 from res_high_po, which is at its low end there, while the ladder current follows the reference current (trim budget, section Resistor).
 - OTA2's tail headroom is 0.254 V at ss_rc_low, just above the 0.25 V that the architecture budgets at ss_cold.
 - The latch of the nominal die has a threshold of 0 mV on both paths at every crossing (resolved to 0.25 mV on the normal path and 1 mV on the trim path) and decides within 1.33 ns of the strobe.
 

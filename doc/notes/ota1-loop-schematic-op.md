@@ -17,11 +17,11 @@ The bench settles the CMFB and summing nodes with a clocked transient, then hold
 | ff_rc_high | phase 1, code 127 | -1.9 mV | 0.584 V |
 | ss_rc_low | phase 1, code 0 | -3.3 mV | 0.229 V |
 
-Each failing operating point comes after dynamic gmin stepping, true gmin stepping and source stepping have failed, and ngspice has fallen back to its transient operating point. The operating points of the extracted core need no stepping at these corners. With the CMFB gate held, the output common mode of the folded cascode sees the full DC gain of the CMFB path, so once plain Newton iteration fails, the stepping methods can end on a second solution near a rail.
+Each failing operating point comes after dynamic gmin stepping, true gmin stepping and source stepping have failed, and ngspice has fallen back to its transient operating point. The operating points of the extracted core need no stepping at these corners. A second solution of the operating point with the CMFB gate held is suspected, but it is not shown.
 
 ## What was tried
 
-The bench's DC return drives each summing node from the opposite output less vcm plus vcmi, so it feeds the output common-mode error back to OTA1's inputs as well as the differential output. With the CMFB gate held, that input common-mode path is the only DC loop around the output common mode, which makes it a candidate for the second solution. A return of the differential output only, around vcmi, was tried in `benches/ota1_loop.sp` itself, through signoff (the runs are named as in the guide Corner crossings).
+The bench's DC return drives each summing node from the opposite output less vcm plus vcmi, so it feeds the output common-mode error back to OTA1's inputs as well as the differential output. With the CMFB gate held, that input common-mode path is the only DC loop around the output common mode, which makes it a candidate for the second solution. A return of the differential output only, around vcmi, was tried in `benches/ota1_loop.sp` itself on commit 2a803e9, through signoff (runs M to P of the guide Corner crossings give the commands).
 
 | Run | View | Corners | Result |
 |---|---|---|---|
