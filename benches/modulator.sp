@@ -61,6 +61,11 @@ cr7 r7 0 20f
 
 .control
 set num_threads=1
+* Keep SPICE's truncation tolerance of 7, because the logic's XSPICE devices
+* would cut it to 1 for the whole circuit. A run's .spiceinit may set its own.
+if $?xtrtol = 0
+  set xtrtol=7
+end
 save v(clk) v(bs) v(inp) v(inn) v(vdd) v(rec) i(vsup) i(vdsup)
 + v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 tran 1n 15.6u

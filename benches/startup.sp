@@ -46,6 +46,11 @@ ccm2 cm2f 0 1p
 
 .control
 set num_threads=1
+* Keep SPICE's truncation tolerance of 7, because the logic's XSPICE devices
+* would cut it to 1 for the whole circuit. A run's .spiceinit may set its own.
+if $?xtrtol = 0
+  set xtrtol=7
+end
 save v(xdut.xbias.gb) v(cm1f) v(cm2f) v(xdut.vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 tran 1n 6.5u
 

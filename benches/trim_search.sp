@@ -85,6 +85,11 @@ cwoutn outn vss 10f
 
 .control
 set num_threads=1
+* Keep SPICE's truncation tolerance of 7, because the logic's XSPICE devices
+* would cut it to 1 for the whole circuit. A run's .spiceinit may set its own.
+if $?xtrtol = 0
+  set xtrtol=7
+end
 save v(xdut.v1p) v(xdut.v1n) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(done) v(trim_en)
 + v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5) v(xdut.b6) v(xdut.b7)
 tran 1n 7.25u
@@ -102,6 +107,16 @@ let trim_code = 64 * (rv1 gt 0.85) + 32 * (rv2 gt 0.85) + 16 * (rv3 gt 0.85) + 8
 let done_read = done_v gt 0.85
 
 print trim_code done_read
+
+* OTA1's differential output at the latch strobe of each step
+let vod_mv = 1000*(v(xdut.v1p) - v(xdut.v1n))
+meas tran strobe1_vod_mv find vod_mv at=2.375u
+meas tran strobe2_vod_mv find vod_mv at=3.175u
+meas tran strobe3_vod_mv find vod_mv at=3.975u
+meas tran strobe4_vod_mv find vod_mv at=4.775u
+meas tran strobe5_vod_mv find vod_mv at=5.575u
+meas tran strobe6_vod_mv find vod_mv at=6.375u
+meas tran strobe7_vod_mv find vod_mv at=7.175u
 
 * write the trial code on the ladder for the datasheet, on a 1 ns grid to keep the file small
 set wr_singlescale
