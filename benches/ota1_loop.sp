@@ -6,11 +6,10 @@ vdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 iref 0 iref 10u
 rref iref 0 100meg
-ven eny 0 pwl(0 0 200n 0 200.5n {dvdd})
-venhold enx eny 0
+ven enx 0 {dvdd}
 ren enx en 50
 
-* CMFB clocks; the hold sources park c1 or c2 high with en for .op and .ac
+* CMFB clocks; the hold sources park c1 or c2 high for .op and .ac
 vc1 c1y 0 pulse(0 {dvdd} 1n 0.5n 0.5n 22n 50n)
 vc1b c1by 0 pulse({dvdd} 0 1n 0.5n 0.5n 22n 50n)
 vc2 c2y 0 pulse(0 {dvdd} 26n 0.5n 0.5n 22n 50n)
@@ -107,14 +106,24 @@ cwoutp outp 0 15f
 cwoutn outn 0 15f
 
 * DC return with the level shift vcm - vcmi; the inductors open it for .ac
+* and hold its current in the clocked run
 efbp fbp 0 vol='v(outn)-v(vcm)+v(vcmi)'
 efbn fbn 0 vol='v(outp)-v(vcm)+v(vcmi)'
 rfbp fbp fbp2 100k
 rfbn fbn fbn2 100k
-lfbp fbp2 sump 1n
-lfbn fbn2 sumn 1n
+lfbp fbp2 sump 1e9
+lfbn fbn2 sumn 1e9
 
-* CMFB node hold, open during the transient
+* Set the CMFB gate at DC from the charge balance of the ideal switched-capacitor
+* CMFB, whose sense capacitors are charged to vcm - vbn in c1. The inductor shorts
+* it in .op, opens it in .ac and holds its current in the clocked run. vshift
+* moves the output common mode to where the clocked run settles.
+bcmfb cmfbx 0 v=v(vbn1)+(v(outp)+v(outn))/2-v(vcm)
+vshift cmfbx cmfbw 0
+rcmfb cmfbw cmfby 1k
+lcmfb cmfby xcore.xota.cmfb 1e9
+
+* CMFB gate hold for the held common-mode AC, open otherwise
 vhold hold 0 0
 rhold hold hold2 1e12
 lhold hold2 xcore.xota.cmfb 1e9
@@ -128,13 +137,53 @@ set num_threads=1
 save outp outn vcm vdd dvdd xcore.xota.cmfb xcore.xota.tail sump sumn inp inn
 + vinjp#branch vinjn#branch vsensep#branch vsensen#branch
 setplot const
+let dvdd_level = @vdvdd[dc]
+let dvdd_low = -dvdd_level
 let ugfs = vector(6)
 let pms = vector(6)
 let cmpms = vector(6)
+let gains = vector(6)
 let headrooms = vector(6)
 let cmerrors = vector(6)
-let cmsettled = vector(6)
+let gates = vector(6)
+let gate_op = 0
+let cm_settle = 0
+let gate_settle = 0
 let run = 0
+
+* Run the clocks for a count of clocks from the operating point of mid code in
+* the integrating phase. The switched-capacitor CMFB alone then holds the gate,
+* because the inductors keep the currents of that point.
+echo "ota1_loop: clocked run, phase 2, code 64"
+let period = 50n
+let clocks = 40
+let stop = clocks*period
+let last = stop - period
+let half = stop/2
+let half_first = half - period
+alter vphase1 dc = 0
+alter vsel1 dc = 1
+tran 0.5n $&const.stop
+let cm_offset = (v(outp) + v(outn))/2 - v(vcm)
+let gate = v(xcore.xota.cmfb)
+
+* average over a whole clock, because the DC sink current follows the mean of cmfb
+meas tran cm_half avg cm_offset from=$&const.half_first to=$&const.half
+meas tran cm_clocked avg cm_offset from=$&const.last to=$&const.stop
+meas tran gate_clocked avg gate from=$&const.last to=$&const.stop
+let cm_start = cm_offset[0]
+let const.cm_settle[0] = cm_clocked - cm_start
+let const.gate_settle[0] = gate_clocked - gate[0]
+echo "output common mode from vcm at the operating point, after half the clocks and at the end:"
+echo "$&cm_start V, $&cm_half V, $&cm_clocked V"
+
+* move the operating points to where the clocked run settles
+alter vshift dc = $&const.cm_settle
+
+* Use the sparse solver from here, because with KLU the operating points of
+* phase 1 on the schematic core fail gmin and source stepping and fall back to
+* a transient one.
+option sparse
 
 foreach phase 1 2
   let phase1_on = 2 - $phase
@@ -158,45 +207,24 @@ foreach phase 1 2
     let bit = $code - 2*floor($code/2)
     alter vsel7 dc = $&bit
 
-    * settle the CMFB and summing nodes with the clocks running
-    alter rhold = 1e12
-    alter lfbp = 1e-9
-    alter lfbn = 1e-9
+    * park the CMFB clocks in this phase
     alter vc1hold dc = 0
     alter vc1bhold dc = 0
     alter vc2hold dc = 0
     alter vc2bhold dc = 0
-    alter venhold dc = 0
-    alter vinjp ac = 0
-    alter vinjn ac = 0
-    alter iinjp ac = 0
-    alter iinjn ac = 0
-    alter icmp ac = 0
-    alter icmn ac = 0
-    tran 0.5n 6u
-    * average over a whole clock period, because the DC sink current follows the mean of cmfb
-    meas tran cmfb_settled avg xcore.xota.cmfb from=5.95u to=6u
-    let cm_offset = (v(outp) + v(outn))/2 - v(vcm)
-    meas tran cm_settled avg cm_offset from=5.95u to=6u
-    let const.cmsettled[run] = cm_settled
-    let dvdd_level = v(dvdd)[length(time)-1]
-    let dvdd_low = -dvdd_level
-
-    * hold the settled nodes, park the CMFB clocks in this phase, open the DC return
-    alter vhold dc = $&cmfb_settled
-    alter rhold = 1
-    alter lfbp = 1e9
-    alter lfbn = 1e9
     if $phase = 1
-      alter vc1hold dc = $&dvdd_level
-      alter vc1bhold dc = $&dvdd_low
+      alter vc1hold dc = $&const.dvdd_level
+      alter vc1bhold dc = $&const.dvdd_low
     else
-      alter vc2hold dc = $&dvdd_level
-      alter vc2bhold dc = $&dvdd_low
+      alter vc2hold dc = $&const.dvdd_level
+      alter vc2bhold dc = $&const.dvdd_low
     end
-    alter venhold dc = $&dvdd_level
+
+    * operating point set by the circuit
     op
     let const.cmerrors[run] = (v(outp) + v(outn))/2 - v(vcm)
+    let const.gate_op[0] = v(xcore.xota.cmfb)
+    let const.gates[run] = v(xcore.xota.cmfb)
     * the tail's source-drain voltage from nodes alone, which the extracted core keeps
     let const.headrooms[run] = v(vdd) - v(xcore.xota.tail)
 
@@ -205,6 +233,9 @@ foreach phase 1 2
     alter vinjn ac = -0.5
     ac dec 40 1e5 1e10
     set voltage_plot = $curplot
+    ac lin 1 1e3 1e3
+    let gain_db = db((v(outp) - v(outn))/(v(inp) - v(inn)))
+    let const.gains[run] = gain_db
     alter vinjp ac = 0
     alter vinjn ac = 0
     alter iinjp ac = 0.5
@@ -232,16 +263,21 @@ foreach phase 1 2
     let const.ugfs[run] = ugf
     let const.pms[run] = 180 + phase_at_ugf
 
-    * common-mode loop gain from the output impedance with the CMFB node free and held
+    * common-mode loop gain from the output impedance with the CMFB gate free and held
     alter iinjp ac = 0
     alter iinjn ac = 0
     alter icmp ac = 1
     alter icmn ac = 1
     ac dec 40 1e5 1e10
     set free_plot = $curplot
+    alter vhold dc = $&const.gate_op
+    alter rhold = 1
     alter lhold = 1e-9
     ac dec 40 1e5 1e10
+    alter rhold = 1e12
     alter lhold = 1e9
+    alter icmp ac = 0
+    alter icmn ac = 0
     let cm_loop = (v(outp) + v(outn))/({$free_plot}.v(outp) + {$free_plot}.v(outn)) - 1
     let cm_db = db(cm_loop)
     let cm_phase = 180/pi*cph(cm_loop)
@@ -254,35 +290,46 @@ end
 
 * worst figures over phases and codes
 setplot const
-let cm_worst = vecmax(abs(cmerrors))
-echo "output common mode error in the clocked transient and at each operating point, V:"
-print cmsettled cmerrors
-if cm_worst > 0.02
-  echo "Error: output common mode at the operating point is $&cm_worst V from vcm"
+let cm_op_error_mv = 1000*vecmax(abs(cmerrors))
+let cm_settle_mv = 1000*abs(cm_settle)
+let cmfb_settle_mv = 1000*abs(gate_settle)
+echo "output common mode from vcm and CMFB gate at each operating point, V:"
+print cmerrors gates
+echo "cm_op_error_mv = $&cm_op_error_mv"
+echo "cm_settle_mv = $&cm_settle_mv"
+echo "cmfb_settle_mv = $&cmfb_settle_mv"
+if cm_op_error_mv > 20
+  echo "Error: output common mode at an operating point is $&cm_op_error_mv mV from vcm"
 else
-  let ugf_mhz = vecmin(ugfs)/1e6
-  let pm_deg = vecmin(pms)
-  let cm_pm_deg = vecmin(cmpms)
-  let tail_vsd_v = vecmin(headrooms)
-  let ugf_shift = vector(4)
-  let pm_shift = vector(4)
-  let ugf_shift[0] = abs(ugfs[0]/ugfs[1] - 1)
-  let ugf_shift[1] = abs(ugfs[2]/ugfs[1] - 1)
-  let ugf_shift[2] = abs(ugfs[3]/ugfs[4] - 1)
-  let ugf_shift[3] = abs(ugfs[5]/ugfs[4] - 1)
-  let pm_shift[0] = abs(pms[0]/pms[1] - 1)
-  let pm_shift[1] = abs(pms[2]/pms[1] - 1)
-  let pm_shift[2] = abs(pms[3]/pms[4] - 1)
-  let pm_shift[3] = abs(pms[5]/pms[4] - 1)
-  let ugf_shift_pct = 100*vecmax(ugf_shift)
-  let pm_shift_pct = 100*vecmax(pm_shift)
-  print ugfs pms cmpms headrooms
-  echo "ugf_mhz = $&ugf_mhz"
-  echo "pm_deg = $&pm_deg"
-  echo "ugf_shift_pct = $&ugf_shift_pct"
-  echo "pm_shift_pct = $&pm_shift_pct"
-  echo "cm_pm_deg = $&cm_pm_deg"
-  echo "tail_vsd_v = $&tail_vsd_v"
+  if cm_settle_mv > 20
+    echo "Error: output common mode in the clocked run settles $&cm_settle_mv mV from the operating point"
+  else
+    let ugf_mhz = vecmin(ugfs)/1e6
+    let pm_deg = vecmin(pms)
+    let cm_pm_deg = vecmin(cmpms)
+    let dc_gain_db = vecmin(gains)
+    let tail_vsd_v = vecmin(headrooms)
+    let ugf_shift = vector(4)
+    let pm_shift = vector(4)
+    let ugf_shift[0] = abs(ugfs[0]/ugfs[1] - 1)
+    let ugf_shift[1] = abs(ugfs[2]/ugfs[1] - 1)
+    let ugf_shift[2] = abs(ugfs[3]/ugfs[4] - 1)
+    let ugf_shift[3] = abs(ugfs[5]/ugfs[4] - 1)
+    let pm_shift[0] = abs(pms[0]/pms[1] - 1)
+    let pm_shift[1] = abs(pms[2]/pms[1] - 1)
+    let pm_shift[2] = abs(pms[3]/pms[4] - 1)
+    let pm_shift[3] = abs(pms[5]/pms[4] - 1)
+    let ugf_shift_pct = 100*vecmax(ugf_shift)
+    let pm_shift_pct = 100*vecmax(pm_shift)
+    print ugfs pms cmpms gains headrooms
+    echo "ugf_mhz = $&ugf_mhz"
+    echo "pm_deg = $&pm_deg"
+    echo "ugf_shift_pct = $&ugf_shift_pct"
+    echo "pm_shift_pct = $&pm_shift_pct"
+    echo "cm_pm_deg = $&cm_pm_deg"
+    echo "dc_gain_db = $&dc_gain_db"
+    echo "tail_vsd_v = $&tail_vsd_v"
+  end
 end
 .endc
 .end

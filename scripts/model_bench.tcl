@@ -3,8 +3,8 @@
 package require Tcl 8.6
 
 namespace eval modelbench {
-    # Both OTAs settle in their loop fixture for as long as the loop benches let them
-    variable settle 6.0
+    # The switched-capacitor CMFB runs for as many clocks as in the loop benches
+    variable clocks 40
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
@@ -13,17 +13,18 @@ foreach file {decks trim_figures model_figures spectrum} {
 }
 
 # Control block for an OTA in its loop fixture, parked in the integrating
-# phase: settle, hold, loop gain, charge packets each way, then .noise.
-# packet is the charge per side in C; select holds the lines that set the
-# phase and the code.
+# phase: clocked run, operating point, loop gain, charge packets each way,
+# then .noise. packet is the charge per side in C; select holds the lines
+# that set the phase and the code.
 proc modelbench::loop_control {cmfb packet select} {
-    variable settle
-    set from [format %.3f [expr {$settle - 0.05}]]
+    variable clocks
+    set stop [format %.6g [expr {$clocks * 50e-9}]]
+    set last [format %.6g [expr {($clocks - 1) * 50e-9}]]
     set current [format %.6g [expr {$packet / 1e-9}]]
     set back [format %.6g [expr {-2.0 * $packet / 1e-9}]]
     set zeros "0 0 20n 0 20.2n 0 21n 0 21.2n 0 170n 0 170.2n 0 171n 0 171.2n 0"
     set packets "0 0 20n 0 20.2n $current 21n $current 21.2n 0 170n 0 170.2n $back 171n $back 171.2n 0"
-    return [string map [list @CMFB@ $cmfb @SELECT@ [join $select \n] @SETTLE@ $settle @FROM@ $from \
+    return [string map [list @CMFB@ $cmfb @SELECT@ [join $select \n] @STOP@ $stop @LAST@ $last \
             @ZEROS@ $zeros @PACKETS@ $packets] {
 * charge packets into the summing nodes, set for the packet run only
 istepp 0 injp pwl(@ZEROS@)
@@ -36,27 +37,23 @@ save outp outn vcm vdd dvdd @CMFB@ sump sumn inp inn
 
 * integrating phase and code
 setplot const
-let dvdd_level = 0
-let dvdd_low = 0
+let dvdd_level = @vdvdd[dc]
+let dvdd_low = -dvdd_level
 @SELECT@
 
-* settle the CMFB and summing nodes with the clocks running
-alter rhold = 1e12
-alter lfbp = 1e-9
-alter lfbn = 1e-9
-tran 0.5n @SETTLE@u
-meas tran cmfb_settled avg @CMFB@ from=@FROM@u to=@SETTLE@u
-let const.dvdd_level[0] = v(dvdd)[length(time)-1]
-let const.dvdd_low[0] = -v(dvdd)[length(time)-1]
+* Run the clocks from the operating point, where the switched-capacitor CMFB
+* alone holds the gate, because the inductors keep the currents of that point.
+tran 0.5n @STOP@
+let cm_offset = (v(outp) + v(outn))/2 - v(vcm)
+* average over a whole clock, because the DC sink current follows the mean of cmfb
+meas tran cm_clocked avg cm_offset from=@LAST@ to=@STOP@
+let cm_settle_v = cm_clocked - cm_offset[0]
+print cm_settle_v
 
-* hold the settled nodes, park the CMFB clocks, open the DC return
-alter vhold dc = $&cmfb_settled
-alter rhold = 1
-alter lfbp = 1e9
-alter lfbn = 1e9
+* move the operating point to where the clocked run settles, park the CMFB clocks
+alter vshift dc = $&cm_settle_v
 alter vc2hold dc = $&const.dvdd_level
 alter vc2bhold dc = $&const.dvdd_low
-alter venhold dc = $&const.dvdd_level
 op
 let output_cm_v = (v(outp) + v(outn))/2
 let cm_error_v = output_cm_v - v(vcm)
@@ -82,7 +79,7 @@ meas ac loop_dc_db find loop_db at=1e3
 alter iinjp ac = 0
 alter iinjn ac = 0
 
-* charge packets from the held point, with the clock sources stopped
+* charge packets from the operating point, with the clock sources stopped
 alter @vc1[pulse] = [ 0 0 1n 0.5n 0.5n 22n 50n ]
 alter @vc2[pulse] = [ 0 0 26n 0.5n 0.5n 22n 50n ]
 alter @vc1b[pulse] = [ $&const.dvdd_level $&const.dvdd_level 1n 0.5n 0.5n 22n 50n ]
@@ -182,6 +179,10 @@ proc modelbench::parameters {work header netlist levels code temp vdd} {
         set error [trimfig::figure $log cm_error_v]
         if {abs($error) > 0.02} {
             return -code error "ota$stage: output common mode at the operating point is $error V from vcm"
+        }
+        set settle [trimfig::figure $log cm_settle_v]
+        if {abs($settle) > 0.02} {
+            return -code error "ota$stage: output common mode in the clocked run settles $settle V from the operating point"
         }
         lassign [dict get $loads $stage] integrating others
         dict set parameters gain$stage [modelfig::ota_gain [trimfig::figure $log loop_dc_db] $integrating $others]
