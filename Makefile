@@ -6,7 +6,7 @@ CELLS := ota1 ota2 trim_ladder trim_mirror sc1 sc2 latch clockgen bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists logic layout layout-plot modulator clock-timing resistor-tc plots test unit-test signoff pending schematics flow clean trim-record crossings model-dc
+.PHONY: all build netlists logic layout layout-plot modulator clock-timing resistor-tc plots test unit-test signoff pending schematics flow clean trim-record crossings model-dc trtol-compare
 
 all: build modulator
 
@@ -57,7 +57,7 @@ MODEL_RUN ?= build/signoff/abetrim.sim.model/spec/model/ss_hot
 MODEL_DC_RUN ?= build/signoff/model-dc/spec/model_dc/tt
 LOOP_SCHEMATIC_RUN ?= build/signoff/plots-loop-schematic/spec/ota1_loop/tt
 LOOP_EXTRACTED_RUN ?= build/signoff/plots-loop-extracted/spec/ota1_loop/tt
-SEARCH_RUN ?= build/signoff/plots-search/spec/trim/tt
+SEARCH_RUN ?= build/signoff/plots-search/spec/trim/tt/search
 plots:
 	tclsh scripts/plot_trim.tcl doc/plots/trimmed_offset.png $(TRIM_RUNS)
 	tclsh scripts/plot_trim.tcl doc/plots/trim_record.png $(TRIM_RECORD)
@@ -88,6 +88,7 @@ unit-test:
 	tclsh tests/test_model.tcl
 	tclsh tests/test_model_figures.tcl
 	tclsh tests/test_curves.tcl
+	tclsh tests/test_trtol.tcl
 
 # Run every configuration whole; only SIGNOFF PASS is signed off
 signoff: build
@@ -121,6 +122,11 @@ TRIM_RECORD_CORES ?= 6
 TRIM_RECORD_CORNERS ?= tt,ss_cold,ss_hot,ff_cold
 trim-record: build
 	tclsh scripts/trim_record.tcl $(TRIM_RECORD_CORES) $(TRIM_RECORD_CORNERS)
+
+# Compare the decks that hold the logic under xtrtol=7 and trtol 1, and write the record (not in CI)
+TRTOL_CORES ?= 6
+trtol-compare: build
+	tclsh scripts/trtol_record.tcl $(TRTOL_CORES)
 
 # Run each block's shortest bench at the crossings of the corner ranges (not in CI)
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ff_rc_high,ss_rc_low

@@ -14,43 +14,26 @@ proc give_up {message} {
     exit 1
 }
 
-if {[catch {levels::environment $root} found]} {
-    give_up $found
-}
-lassign $found work image
-foreach {name skip} {levels.spice {} search_levels.spice {integrator2.spice}} {
-    if {[catch {levels::write $root $env(SIGNOFF_NETLIST) [file join $work $name] $skip} message]} {
-        give_up $message
-    }
+# Check the environment, the logic image and the levels
+if {[catch {
+    lassign [levels::environment $root] work image
+    decks::levels $root $work
+} message]} {
+    give_up $message
 }
 
 # Search on the tester at 27 C and 1.8 V, on this corner's nominal die
 set header [decks::read_file $env(SIGNOFF_HEADER)]
-if {[catch {
-    set testerHeader [trimfig::header_at $header 27 1.8]
-    set body [decks::read_file [file join $root benches trim_search.sp]]
-    decks::write $work search [decks::compose $body $testerHeader $env(SIGNOFF_NETLIST) \
-        [file join $work search_levels.spice] {}] $image
-    set log [dict get [decks::run $work search] search]
-    set code [trimfig::code_value [trimfig::figure $log trim_code]]
-    if {[trimfig::figure $log done_read] < 0.5} {
-        error "trim_done was low when the tester read the code"
-    }
-} message]} {
-    give_up "search: $message"
+if {[catch {decks::search $root $work $header $image} code]} {
+    give_up "search: $code"
 }
 puts "search found code $code"
 
 # Convert each input on the transistors with the code on the static pins
-set params {}
-set bit 0
-foreach value [trimfig::code_bits $code] {
-    lappend params ".param code_b[incr bit]=$value"
-}
 set body [decks::read_file [file join $root benches modulator.sp]]
 foreach {name input} $inputs {
     decks::write $work $name [decks::compose $body $header $env(SIGNOFF_NETLIST) \
-        [file join $work levels.spice] [list {*}$params ".param dc_input=$input"]] $image
+        [file join $work levels.spice] [list {*}[decks::code_params $code] ".param dc_input=$input"]] $image
 }
 if {[catch {decks::run $work [dict keys $inputs]} message]} {
     give_up $message

@@ -2,8 +2,7 @@
 # Abetrim trim and hold
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts trim_figures.tcl]
-source [file join $root scripts levels.tcl]
+source [file join $root scripts decks.tcl]
 
 # The tester trims at room temperature and the nominal supply
 set testerTemp 27
@@ -14,92 +13,49 @@ proc give_up {message} {
     exit 1
 }
 
-namespace import levels::read_file levels::write_file
-
-# Check the environment and the logic image
-if {[catch {levels::environment $root} found]} {
-    give_up $found
-}
-lassign $found work image
-
-# Link the logic image under a short lowercase name, since ngspice lowercases sim_args
-set link [file join $work trim_search.vvp]
-file delete $link
-file link -symbolic $link $image
-
-# Write the macro's levels; the search deck brings its own stand-in for integrator 2
-foreach {name skip} {levels.spice {} search_levels.spice {integrator2.spice}} {
-    if {[catch {levels::write $root $env(SIGNOFF_NETLIST) [file join $work $name] $skip} message]} {
-        give_up $message
-    }
-}
-
-# Run one deck in the work folder, echo its log, and return the log
+# Write a deck in its own folder and run it alone, returning its log
 proc simulate {name body header params {levels levels.spice}} {
     global env work
-    set lines {}
-    foreach line [split $body \n] {
-        # levels.spice holds the hand-written levels already
-        if {![regexp {^\.include\s+"?spice/} $line]} {
-            lappend lines $line
-        }
+    set deck [decks::compose $body $header $env(SIGNOFF_NETLIST) [file join $work $levels] $params]
+    decks::write $work $name $deck ""
+    if {[catch {decks::run $work $name} logs]} {
+        give_up $logs
     }
-    set deck [join [list [lindex $lines 0] $header ".include \"$env(SIGNOFF_NETLIST)\"" \
-        ".include \"$levels\"" {*}$params {*}[lrange $lines 1 end]] \n]
-    write_file [file join $work $name.sp] $deck
-
-    puts "== ngspice $name"
-    set status [catch {exec ngspice -b -o $name.log $name.sp >@stdout 2>@stderr} message]
-    set log [read_file [file join $work $name.log]]
-    puts $log
-    if {$status} {
-        give_up "ngspice $name failed: $message"
-    }
-    foreach line [split $log \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\b|Timestep too small|Unable to open input file} $line]} {
-            give_up "ngspice $name: [string trim $line]"
-        }
-    }
-    return $log
+    return [dict get $logs $name]
 }
 
-cd $work
-set header [read_file $env(SIGNOFF_HEADER)]
+# Check the environment, the logic image and the levels
+if {[catch {
+    lassign [levels::environment $root] work image
+    decks::levels $root $work
+} message]} {
+    give_up $message
+}
 
 # Search at the tester's conditions, with this corner's process and mismatch sample
-if {[catch {trimfig::header_at $header $testerTemp $testerVdd} testerHeader]} {
-    give_up $testerHeader
-}
-set log [simulate search [read_file [file join $root benches trim_search.sp]] $testerHeader {} search_levels.spice]
-if {[catch {
-    set code [trimfig::code_value [trimfig::figure $log trim_code]]
-    set done [trimfig::figure $log done_read]
-} message]} {
-    give_up "search: $message"
-}
-if {$done < 0.5} {
-    give_up "search: trim_done was low when the tester read the code"
+set header [decks::read_file $env(SIGNOFF_HEADER)]
+if {[catch {decks::search $root $work $header $image} code]} {
+    give_up "search: $code"
 }
 puts "search at $testerTemp C and $testerVdd V found code $code"
 
 # Hold the code on the static pins and read OTA1's offset, on the tester and at the corner
-set params {}
-set bit 0
-foreach value [trimfig::code_bits $code] {
-    lappend params ".param code_b[incr bit]=$value"
-}
-set holdDeck [read_file [file join $root benches trim_hold.sp]]
-set log [simulate tester $holdDeck $testerHeader $params]
-if {[catch {set residual [trimfig::figure $log ota_offset_mv]} message]} {
+set testerHeader [trimfig::header_at $header $testerTemp $testerVdd]
+set params [decks::code_params $code]
+set holdDeck [decks::read_file [file join $root benches trim_hold.sp]]
+if {[catch {
+    set residual [trimfig::figure [simulate tester $holdDeck $testerHeader $params] ota_offset_mv]
+} message]} {
     give_up "hold on the tester: $message"
 }
-set log [simulate hold $holdDeck $header $params]
-if {[catch {set ota [trimfig::figure $log ota_offset_mv]} message]} {
+if {[catch {
+    set ota [trimfig::figure [simulate hold $holdDeck $header $params] ota_offset_mv]
+} message]} {
     give_up "hold: $message"
 }
 
 # Read the latch threshold at the corner
-set log [simulate latch [read_file [file join $root benches latch_threshold.sp]] $header {}]
+set log [simulate latch [decks::read_file [file join $root benches latch_threshold.sp]] $header {}]
 if {[catch {
     set latch [trimfig::figure $log latch_threshold_mv]
     set delay [trimfig::figure $log strobe_delay_ns]
@@ -109,7 +65,7 @@ if {[catch {
 
 # Measure Cg over Cs1 at the corner, from sc1's capacitors in the netlist
 if {[catch {
-    lassign [trimfig::resonator_capacitors [read_file $env(SIGNOFF_NETLIST)]] sampling resonator
+    lassign [trimfig::resonator_capacitors [decks::read_file $env(SIGNOFF_NETLIST)]] sampling resonator
 } message]} {
     give_up "resonator ratio: $message"
 }

@@ -2,7 +2,9 @@
 
 package require Tcl 8.6
 
-source [file join [file dirname [file normalize [info script]]] levels.tcl]
+foreach file {levels trim_figures} {
+    source [file join [file dirname [file normalize [info script]]] $file.tcl]
+}
 
 namespace eval decks {}
 
@@ -100,4 +102,38 @@ proc decks::run {work names} {
         return -code error [join $failed "; "]
     }
     return $logs
+}
+
+# Write the macro's levels into the work folder, the full set and the search
+# deck's set, which brings its own stand-in for integrator 2
+proc decks::levels {root work} {
+    global env
+    foreach {name skip} {levels.spice {} search_levels.spice {integrator2.spice}} {
+        levels::write $root $env(SIGNOFF_NETLIST) [file join $work $name] $skip
+    }
+}
+
+# Run the production search at 27 C and 1.8 V with the corner's process and
+# mismatch sample, and return the code the tester read
+proc decks::search {root work header image} {
+    global env
+    set body [read_file [file join $root benches trim_search.sp]]
+    write $work search [compose $body [trimfig::header_at $header 27 1.8] $env(SIGNOFF_NETLIST) \
+        [file join $work search_levels.spice] {}] $image
+    set log [dict get [run $work search] search]
+    set code [trimfig::code_value [trimfig::figure $log trim_code]]
+    if {[trimfig::figure $log done_read] < 0.5} {
+        return -code error "trim_done was low when the tester read the code"
+    }
+    return $code
+}
+
+# Static-pin parameters of a trim code
+proc decks::code_params {code} {
+    set params {}
+    set bit 0
+    foreach value [trimfig::code_bits $code] {
+        lappend params ".param code_b[incr bit]=$value"
+    }
+    return $params
 }

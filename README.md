@@ -87,7 +87,7 @@ Each transient starts with `en` low and runs the production sequence of the macr
 | Bench | What it runs | Rows |
 |---|---|---|
 | `modulator` | The search deck of `trim` at 27 C and 1.8 V, then two decks at the corner that run at the same time, one at -0.25 FS and one at +0.25 FS. Each powers up with the found code on the static pins and records 20 clocks after `en`, with 32 clocks to settle and a 256-clock triangular average of the bitstream. The error is the worse of the two and the supply current their mean | function_typical, dc_tracking, supply_current |
-| `ota1_loop`, `ota2_loop` | The OTA with the `sc1` and `sc2` leaves on its summing nodes and outputs (OTA2 also with the `latch` leaf), with the integrator phases parked through 500 ohm in one phase configuration at a time. A clocked transient settles the CMFB and summing nodes, then .ac breaks the loop (OTA1 at codes 0, 64 and 127) | ota1 and ota2 rows |
+| `ota1_loop`, `ota2_loop` | The OTA with the `sc1` and `sc2` leaves on its summing nodes and outputs (OTA2 also with the `latch` leaf), with the integrator phases parked through 500 ohm in one phase configuration at a time. An ideal CMFB at DC, which .ac cannot see, lets the circuit set the operating point. One run of 40 clocks from that point shows where the switched-capacitor CMFB settles, and the operating points move there. Then .ac breaks the loop (OTA1 at codes 0, 64 and 127) and prints the open-loop DC gain as well | ota1 and ota2 rows |
 | `trim_range` | Trim core and bias in a unity-gain fixture at codes 0 and 127 | trim_range, untrimmed_sigma |
 | `trim` | Five decks of one mismatch sample. The search deck runs the production search at 27 C and 1.8 V, with trim_en 30 clocks after `en`, and holds integrator 2 as its load only (the `sc2` leaf, OTA2 left out). Decks of the trim core and bias then hold the found code on the static pins and read OTA1's offset in a unity-gain fixture, at 27 C and 1.8 V (the residual) and at the corner. The `latch_threshold` deck reads the latch alone at the corner, and a small AC deck measures Cg/Cs1 from the capacitors of `sc1` in the simulated netlist. The figure is OTA1's offset times 1 + Cg/Cs1, less Cg/Cs1 times the latch threshold | trimmed_offset |
 | `startup` | `en` rises with every CMFB capacitor uncharged | startup |
