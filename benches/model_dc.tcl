@@ -14,28 +14,15 @@ proc give_up {message} {
     exit 1
 }
 
-# Check the environment, the logic image and the levels
-if {[catch {
-    lassign [levels::environment $root] work image
-    decks::levels $root $work
-} message]} {
-    give_up $message
-}
-
 # Search on the tester at 27 C and 1.8 V, on this corner's nominal die
-set header [decks::read_file $env(SIGNOFF_HEADER)]
-if {[catch {decks::search $root $work $header $image} code]} {
-    give_up "search: $code"
+if {[catch {decks::start $root} found]} {
+    give_up $found
 }
+lassign $found work image header code
 puts "search found code $code"
 
 # Convert each input on the transistors with the code on the static pins
-set body [decks::read_file [file join $root benches modulator.sp]]
-foreach {name input} $inputs {
-    decks::write $work $name [decks::compose $body $header $env(SIGNOFF_NETLIST) \
-        [file join $work levels.spice] [list {*}[decks::code_params $code] ".param dc_input=$input"]] $image
-}
-if {[catch {decks::run $work [dict keys $inputs]} message]} {
+if {[catch {decks::convert $root $work $header $image $code $inputs} message]} {
     give_up $message
 }
 

@@ -24,19 +24,11 @@ proc simulate {name body header params {levels levels.spice}} {
     return [dict get $logs $name]
 }
 
-# Check the environment, the logic image and the levels
-if {[catch {
-    lassign [levels::environment $root] work image
-    decks::levels $root $work
-} message]} {
-    give_up $message
-}
-
 # Search at the tester's conditions, with this corner's process and mismatch sample
-set header [decks::read_file $env(SIGNOFF_HEADER)]
-if {[catch {decks::search $root $work $header $image} code]} {
-    give_up "search: $code"
+if {[catch {decks::start $root} found]} {
+    give_up $found
 }
+lassign $found work image header code
 puts "search at $testerTemp C and $testerVdd V found code $code"
 
 # Hold the code on the static pins and read OTA1's offset, on the tester and at the corner

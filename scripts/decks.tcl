@@ -128,6 +128,31 @@ proc decks::search {root work header image} {
     return $code
 }
 
+# Check the environment and the logic image, write the levels and run the
+# search, and return the work folder, the image, the header and the code
+proc decks::start {root} {
+    global env
+    lassign [levels::environment $root] work image
+    levels $root $work
+    set header [read_file $env(SIGNOFF_HEADER)]
+    if {[catch {search $root $work $header $image} code]} {
+        return -code error "search: $code"
+    }
+    return [list $work $image $header $code]
+}
+
+# Convert DC inputs, in FS, on the whole macro with the code on the static
+# pins, one modulator deck an input, all at once; return their logs
+proc decks::convert {root work header image code inputs} {
+    global env
+    set body [read_file [file join $root benches modulator.sp]]
+    foreach {name input} $inputs {
+        write $work $name [compose $body $header $env(SIGNOFF_NETLIST) [file join $work levels.spice] \
+            [list {*}[code_params $code] ".param dc_input=$input"]] $image
+    }
+    return [run $work [dict keys $inputs]]
+}
+
 # Static-pin parameters of a trim code
 proc decks::code_params {code} {
     set params {}
