@@ -20,7 +20,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - 2
      - The SC CMFB control node and the summing nodes touch only capacitors and gates, so the .ac operating point is singular and ngspice silently falls back to an arbitrary bias.
      - high
-     - A clocked transient settles those nodes, .ac holds each at its settled value through a fixture inductor, and the run fails with an ``Error:`` line when the output common mode is more than 20 mV from vcm.
+     - An ideal CMFB at DC drives the CMFB gate, and the DC return the summing nodes, each through a fixture inductor that .ac cannot see. A 40-clock run from that operating point shows where the switched-capacitor CMFB settles, and the run fails with an ``Error:`` line when the output common mode lies more than 20 mV from vcm at an operating point, or settles more than 20 mV from it.
      - ``ota1_loop`` and ``ota2_loop``; the OTA decks of the ``model`` bench, whose operating point, loop gain and .noise are taken the same way.
    * - 3
      - In phase 1 OTA1 holds through Ci1 while driving Cs2, with a higher feedback factor (0.87 against 0.71), so crossover is about 30 % higher and 60 degrees becomes about 53 degrees.
@@ -132,3 +132,33 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - medium
      - Both views hold the code that the search finds on the nominal die at tt, and the model takes OTA1's offset at that code from the trim core's deck.
      - ``model_dc`` at tt (row model_agreement; ``make model-dc`` writes its record, ``doc/model_dc.md``).
+
+Third round: beyond the specification
+-------------------------------------
+
+Once every locked row was met on the extracted trim core, the plan to cut the CI time, to record the converter's tone on transistors and to draw the rest of the signal path was reviewed once more. The rows below keep the numbers of that review, which are not those of the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - An acceptance test of xtrtol=7 that allows a code to flip where two residuals straddle zero accepts a bias of a whole step (0.32 to 0.46 mV in the sample seen), more than the row's margin, and the comparison left out ss_cold and ff_cold.
+     - high
+     - At each of the seven strobes of the search, OTA1's differential output under xtrtol=7 and under trtol 1, referred to its input through its open-loop gain, may differ by at most 0.05 mV, at all four corners on four samples. A search that ends on another code is accepted only where the residual at the strobe in which the codes part lies within 0.05 mV of zero. Otherwise the ``trim`` bench keeps a lower xtrtol.
+     - ``make trtol-compare`` and its record Truncation tolerance comparison; the design note CI run time.
+   * - 18
+     - The 30-minute CI target did not follow from the plan's own numbers: the bench table was estimated at 250 core-minutes before any run, and CI measured 97 to 108 minutes on 8 cores.
+     - medium
+     - The plan carries measured times. The README's bench-time table gives each bench's time with the CI run that made it, and the pending row ci-time states any overrun with its cause.
+     - README, section CI time; ``signoff/pending``.
+   * - 20
+     - Every deck that holds the co-simulated logic ran with trtol 1, because ngspice cuts trtol from 7 to 1 for any XSPICE device and overrides an ``.option trtol``.
+     - high
+     - ``modulator.sp``, ``trim_search.sp`` and ``startup.sp`` set xtrtol=7 in their control blocks unless the run's ``.spiceinit`` sets its own, and the comparison of row 17 accepts it. A ``modulator`` deck at tt took 150,398 Newton iterations and 28,241 time points against 390,405 and 76,257 with trtol 1.
+     - The comparison record of row 17; CI wall time in the README.

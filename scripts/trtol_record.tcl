@@ -69,6 +69,15 @@ if {!$reuse} {
     }
     simulate [list signoff/abetrim.toml ota1_loop --corner [join $corners ,] --samples $samples \
         --at temp=27 --at vdd=1.8 --at dvdd=1.8 -j $cores --out build/signoff/trtol-gain]
+    set channel [open build/signoff/trtol-runs.txt w]
+    puts $channel "commit $commit[expr {$dirty ? " with uncommitted changes" : ""}], on $date"
+    close $channel
+}
+
+# Say which commit the runs come from; a record of unknown runs is refused
+if {[catch {string trim [read_text build/signoff/trtol-runs.txt]} runs] || $runs eq ""} {
+    puts stderr "trtol record: build/signoff/trtol-runs.txt does not say which commit the runs come from"
+    exit 1
 }
 
 # Least open-loop gain of OTA1 at each corner
@@ -86,6 +95,7 @@ foreach folder [glob -nocomplain -type d build/signoff/trtol-gain/spec/ota1_loop
         set text [read_text $log]
         if {[catch {decks::check_log [file tail $folder] $text} message]} {
             lappend problems $message
+            set found 1
             continue
         }
         if {![catch {trimfig::figure $text dc_gain_db} decibels]} {
@@ -189,7 +199,7 @@ foreach corner $corners {
 }
 set channel [open $record w]
 puts $channel "# Truncation tolerance comparison\n"
-puts $channel "Written by `make trtol-compare` (scripts/trtol_record.tcl) at commit $commit[expr {$dirty ? " with uncommitted changes" : ""}], on $date. The view is the extracted trim core with the schematics of the other blocks. Every deck that holds the trim logic runs once with xtrtol=7, as the decks set it (signoff/abetrim.toml), and once with xtrtol=1, the setting that ngspice takes for a deck with XSPICE devices (sweeps/trtol1.toml). OTA1's differential output at each strobe of the search is referred to its input through the least open-loop DC gain of OTA1 at the corner, read by `ota1_loop` at 27 C and 1.8 V on the nominal die and $samples mismatch samples ([join $gainText {, }]). The samples of `ota1_loop` are not the same dies as those of `trim`, because the two decks draw their mismatch in another order, so the least gain stands for every die. Strobes after the step in which the two searches part try other codes, so they are not compared. A search is met where every strobe compared differs by at most [format %.2f $trtol::strobeLimit] mV and, where the codes part, both residuals at that strobe lie within [format %.2f $trtol::strobeLimit] mV of zero. A bench figure is met where it moves by at most a tenth of its margin to the row's limit at trtol 1. The limits of supply_current and model_agreement serve at ss_cold as well, though those rows are judged at tt only. [llength $searches] searches were compared and $searchesMet were met, and $benchesMet of [llength $benchRows] bench figures were met.\n"
+puts $channel "Written by `make trtol-compare` (scripts/trtol_record.tcl) on $date, from runs on $runs. The view is the extracted trim core with the schematics of the other blocks. Every deck that holds the trim logic runs once with xtrtol=7, as the decks set it (signoff/abetrim.toml), and once with xtrtol=1, the setting that ngspice takes for a deck with XSPICE devices (sweeps/trtol1.toml). OTA1's differential output at each strobe of the search is referred to its input through the least open-loop DC gain of OTA1 at the corner, read by `ota1_loop` at 27 C and 1.8 V on the nominal die and $samples mismatch samples ([join $gainText {, }]). The samples of `ota1_loop` are not the same dies as those of `trim`, because the two decks draw their mismatch in another order, so the least gain stands for every die. Strobes after the step in which the two searches part try other codes, so they are not compared. A search is met where every strobe compared differs by at most [format %.2f $trtol::strobeLimit] mV and, where the codes part, both residuals at that strobe lie within [format %.2f $trtol::strobeLimit] mV of zero. A bench figure is met where it moves by at most a tenth of its margin to the row's limit at trtol 1. The limits of supply_current and model_agreement serve at ss_cold as well, though those rows are judged at tt only. [llength $searches] searches were compared and $searchesMet were met, and $benchesMet of [llength $benchRows] bench figures were met.\n"
 if {[llength $problems]} {
     puts $channel "Gain runs left out: [join $problems {; }].\n"
 }

@@ -140,4 +140,8 @@ test limit-none {a row without a bound fails} -body {
     trtol::row_limit $limits unbounded
 } -returnCodes error -result {row unbounded has 0 bounds, not one}
 
+set failed $::tcltest::numTests(Failed)
+set passed $::tcltest::numTests(Passed)
 cleanupTests
+puts "trtol: $passed passed, $failed failed"
+exit [expr {$failed > 0}]

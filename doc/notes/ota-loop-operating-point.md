@@ -31,7 +31,7 @@ The model bench runs the same steps once in the integrating phase and refuses th
 
 ## Results
 
-The figures below come from `signoff sim signoff/abetrim.toml ota1_loop --corner CORNER -j 1` on the extracted core, with this change over commit 8bf4c97, two runs sharing two cores. The second table gives the figures of the old deck in CI.
+The figures below come from `signoff sim signoff/abetrim.toml ota1_loop --corner CORNER -j 1` on the extracted core, with the decks of commit 18904fd, two runs sharing two cores. The second table gives the figures of the old deck in CI.
 
 | Corner | Operating point from vcm (mV) | Clocked run from operating point, output (mV) | Same, gate (mV) | UGF (MHz) | PM (deg) | cm_pm (deg) | ugf_shift (%) | pm_shift (%) | dc_gain_db | Run time |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -59,3 +59,7 @@ The figures below come from `signoff sim signoff/abetrim.toml ota1_loop --corner
 On the schematic trim core, `signoff sim signoff/abetrim.toml ota1_loop --corner ss_cold --schematic -j 1` gave every figure in 15 s (UGF 182.16 MHz, PM 91.48 deg, cm_pm 80.06 deg). With sweeps/crossings.toml, `ota1_loop` gave every figure at ss_cold_hv, ff_hot_lv, ff_rc_high and ss_rc_low, on the extracted core (`--samples 0 -j 1`, 114 s for the four) and on the schematic (`--samples 0 --schematic -j 1`, 65 s). At ff_rc_high on the extracted core it gave UGF 144.55 MHz and PM 85.49 deg. The largest distance of a clocked run from its operating point was 10.3 mV, at ff_hot_lv on the schematic.
 
 `signoff sim signoff/abetrim.toml model --corner ss_hot -j 1` gave `sndr_db` 58.815 dB (58.81 dB in CI) and `sndr_noiseless_db` 58.411 dB in 32 s, with OTA1's gain at 87.2 and OTA2's at 89.1.
+
+## Open
+
+At ff, 27 C and 1.8 V, which no row runs, the clocked run of `ota1_loop` on the nominal die stops at 10 ps with a time step too small at the CMFB clock node c1 (`signoff sim signoff/abetrim.toml ota1_loop --corner ff_cold --samples 4 --at temp=27 --at vdd=1.8 --at dvdd=1.8`, commit 18904fd, the gain run of `make trtol-compare`). signoff fails that run. Its four mismatch samples pass, and so does a copy of the nominal deck with gmin raised from 1e-12 to 1e-11, run with ngspice directly under signoff's `.spiceinit`. With `method=gear` the run stops at 148 ns instead, and a 0.1 ns maximum step does not help. It resembles the Newton failure of the kit's ff nfet model at -40 C (design note Clock generator run time at ff_rc_high), and its cause is not found.
