@@ -21,29 +21,29 @@ The trim core is drawn in Magic (`make layout`, 129.2 by 191.3 um). From the bot
 
 ## Results
 
-The trim core is simulated from its extracted layout (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. The figures come from one whole `.ci/run` on a clean clone of commit 4999c22 with an empty HOME (the CI run below), on 8 cores. Every row is met in that run, and `signoff/pending` lists the work that is still open.
+The trim core is simulated from its extracted layout (capacitance only) and every other block from its schematic, with junction areas and estimated wire loads. The figures come from one whole `.ci/run` on a clean clone of commit ccb3ce5 with an empty HOME (the CI run below), on 8 cores. Every row is met in that run, and `signoff/pending` lists the work that is still open.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|---|
-| function_typical, dc_tracking (% FS) | at most 1 | 0.315 | 0.218 | 0.460 | 0.242 | CI |
-| supply_current (mA) | at most 3.3 | 1.988 | | | | CI |
-| ota1_ugf (MHz) | at least 100 | 166.9 | 158.2 | 133.1 | 219.9 | CI |
+| function_typical, dc_tracking (% FS) | at most 1 | 0.375 | 0.230 | 0.460 | 0.242 | CI |
+| supply_current (mA) | at most 3.3 | 1.989 | | | | CI |
+| ota1_ugf (MHz) | at least 100 | 166.9 | 158.2 | 133.0 | 219.9 | CI |
 | ota1_pm (deg) | at least 60 | 85.7 | 87.5 | 87.6 | 84.4 | CI |
 | ota1_ugf_shift (%) | at most 5 | 0.36 | 1.50 | 0.58 | 0.23 | CI |
-| ota1_pm_shift (%) | at most 5 | 0.16 | 0.27 | 0.12 | 0.15 | CI |
+| ota1_pm_shift (%) | at most 5 | 0.16 | 0.26 | 0.12 | 0.15 | CI |
 | ota1_cm_pm (deg) | at least 45 | 83.5 | 80.9 | 82.4 | 85.1 | CI |
 | ota2_pm (deg) | at least 60 | 90.56 | 90.38 | 91.15 | 90.26 | CI |
 | ota2_cm_pm (deg) | at least 45 | 81.00 | 79.73 | 80.23 | 82.14 | CI |
 | trim_range (mV) | at least 18 | 23.69 | 27.87 | 27.30 | 19.70 | CI |
 | untrimmed_sigma (mV, 30 samples, stretch) | at most 3 | 2.48 | | | | CI |
-| trimmed_offset (mV, worst of 8 samples) | at most 1 | 0.226 | 0.382 | 0.619 | 0.317 | CI |
-| startup (us) | at most 5 | 0.794 | 0.872 | 0.845 | 0.745 | CI |
+| trimmed_offset (mV, worst of 8 samples) | at most 1 | 0.437 | 0.382 | 0.619 | 0.280 | CI |
+| startup (us) | at most 5 | 0.813 | 0.874 | 0.843 | 0.757 | CI |
 | model_sndr, model_sndr_stretch (dB, model) | at least 54, stretch 57 | | | 58.81 | | CI, 1 |
-| model_agreement (% FS, model against transistors) | at most 0.5 | 0.303 | | | | CI, 1 |
+| model_agreement (% FS, model against transistors) | at most 0.5 | 0.315 | | | | CI, 1 |
 
-1. The model's parameters come from decks of the extracted trim core and the other schematics at the row's corner, and its noise from .noise estimates: 222 uV rms a clock at the input (kT/C of Cs1 and OTA1) and 266.5 uV rms a decision at the latch (guide Latch noise in the model). Without either noise term the model gives 58.41 dB at ss_hot, so at this level the quantization noise and the loop's own errors set the SNDR. `model_dc` holds code 58, which the search finds on the nominal die at tt.
+1. The model's parameters come from decks of the extracted trim core and the other schematics at the row's corner, and its noise from .noise estimates: 222 uV rms a clock at the input (kT/C of Cs1 and OTA1) and 266.6 uV rms a decision at the latch (guide Latch noise in the model). Without either noise term the model gives 58.41 dB at ss_hot, so at this level the quantization noise and the loop's own errors set the SNDR. `model_dc` holds code 69, which the search finds on the nominal die at tt.
 
-The goal range_sigmas (trim range over untrimmed sigma, at least 6) is 19.70 / 2.484 = 7.93. All four planted faults were caught, and `signoff run` ended SIGNOFF PASS for both `signoff/abetrim.toml` and `signoff/trimcore.toml`; `.ci/run` exited 0 after 108 minutes. A second `.ci/run` on a clean clone of commit f684036 gave the same figures and exited 0 after 97 minutes. The nominal die trims to code 58 at every corner. Outside CI, `make trim-record` ran the trim bench on 30 mismatch samples at each of the four corners (commit 3803eb8 for tt and ss_hot, 3b29925 for ss_cold and ff_cold), and all 120 samples met the 1 mV. The worst read 0.371 mV at tt, 0.486 mV at ss_cold, 0.619 mV at ss_hot and 0.368 mV at ff_cold (`doc/trim_record.md`). At the crossings of the corner ranges (guide Corner crossings, outside CI, commit 5a50afc), the trim range, OTA2's rows and the start-up are met at all four, and OTA1's rows on the extracted core at three of them. At ff_rc_high one of OTA1's settling transients stops, because Newton fails on the kit's ff nfet model at -40 C (design note Clock generator run time at ff_rc_high). On the schematic trim core, `ota1_loop` gives no figure at ss_cold and at three crossings, because its operating point with the CMFB gate held lands far from vcm (`signoff/pending`). The trim logic passed its Icarus bench around the real-number trim path with 0 failures in 4621 cases and no unknown output after reset.
+The goal range_sigmas (trim range over untrimmed sigma, at least 6) is 19.70 / 2.484 = 7.93. All four planted faults were caught, and `signoff run` ended SIGNOFF PASS for both `signoff/abetrim.toml` and `signoff/trimcore.toml`. `.ci/run` exited 0 after 24 minutes. The nominal die trims to code 69 at tt and to code 58 at the other three corners. With trtol 1, which every deck that holds the logic ran before it set xtrtol=7, the nominal die trims to 58 at tt as well, because at its first step the latch reads 5.8 mV at OTA1's output, 0.047 mV at its input, and decides it either way (record Truncation tolerance comparison, design note CI run time). The same holds for sample 2 at tt, whose offset is 0.437 mV with code 60 and 0.173 mV with code 59. Outside CI, `make trim-record` ran the trim bench on 30 mismatch samples at each of the four corners with trtol 1 (commit 3803eb8 for tt and ss_hot, 3b29925 for ss_cold and ff_cold), and all 120 samples met the 1 mV. The worst read 0.371 mV at tt, 0.486 mV at ss_cold, 0.619 mV at ss_hot and 0.368 mV at ff_cold (`doc/trim_record.md`). At the crossings of the corner ranges (guide Corner crossings, outside CI, commits 5a50afc and d15d073), every row that the crossings run is met at all four, on the extracted trim core and, for OTA1's rows, on its schematic as well. The trim logic passed its Icarus bench around the real-number trim path with 0 failures in 4621 cases and no unknown output after reset.
 
 ## Using it
 
@@ -58,27 +58,29 @@ You need a machine with the SKY130 kit under `$PDK_ROOT`, ngspice 45 with d_cosi
 | `make model-dc` | Runs `model_dc` at tt alone, as CI also does, and writes its record to `doc/model_dc.md` |
 | `make trim-record` | Runs `trim` on 30 mismatch samples at the corners in `TRIM_RECORD_CORNERS` (all four unless set), outside CI, and writes every sample's figures to `doc/trim_record.md`, one section a corner; the sections of corners not run are kept |
 | `make crossings` | Runs each block's shortest testbench at the four crossings of the corner ranges, outside CI (see the guide Corner crossings) |
+| `make trtol-compare` | Runs every deck that holds the trim logic with xtrtol=7 and with trtol 1, outside CI, and writes the comparison to `doc/trtol_record.md` (`TRTOL_CORES`, 6 unless set) |
 
 CI (`.ci/run`) installs what it needs and calls `make test`.
 
 ## CI time
 
-`make test` does not fit in the 30 minutes aimed at. Each row is judged on transistors, and the rows need 32 runs of the trim search, 8 modulator decks and 5 `model_dc` decks of 15.6 us, 4 start-up transients of 6.5 us and 4 OTA1 loop runs with six 6 us transients each, all on the whole or most of the macro with the extracted trim core. One Newton iteration of the macro costs about 3 ms, almost all of it in device evaluation, and the clock generator's edges set about 230 time points a clock. Other simulator settings were measured on a 2.5 us modulator deck at tt (a copy of the CI run's deck of commit ac4a25c) and not taken: trtol=15 and a 5 ns maximum step changed the run time by under 2 %, itl4=40, vntol=1e-5, abstol=1e-10 and method=gear made it slower, and reltol=2e-3 saved 14 % at the cost of accuracy. Six copies of a 1.2 us deck run at once gave about 3.8 times the throughput of one run alone, so the wall time follows the total work. signoff starts the runs in the order of the rows, so `model_dc`, whose row comes last, starts once the 32 trim runs have started, and it ends the run.
+`make test` took 24 minutes on 8 cores in the CI run of commit ccb3ce5 (1453 s from the build to the pending list). Every deck that holds the trim logic sets xtrtol=7, which keeps SPICE's truncation tolerance where ngspice would cut it to 1 for the XSPICE devices, and the OTA loop testbenches take their operating point from the circuit and run 40 clocks in place of six 6 us transients (design notes CI run time and OTA loop testbench operating point). The decks of the whole macro still set the time. At ff_cold a `modulator` deck needs 701,824 Newton iterations against 150,575 at tt, almost 14 a time point, so that run ends last, 21 minutes into CI. signoff starts the runs in the order of the rows, so `model_dc`, whose row comes last, starts once every trim run has started, 16 minutes into CI, and ends 6.5 minutes later.
 
-The times below come from the CI run of commit 4999c22 on 8 cores, with nothing else on the machine. Each is the time from a run's deck to its log, so it includes time spent waiting for a core.
+The times below come from the CI run of commit ccb3ce5 on 8 cores, with nothing else on the machine. Each is the time from a run's deck to its log, so it includes any wait for a core.
 
 | Bench | Cores a run | Time |
 |---|---|---|
-| `modulator` | 1, then 2 | 39 to 43 min at tt, ss_cold and ss_hot, 61 min at ff_cold (search 6 to 8 min, then the two decks) |
-| `model_dc` | 1, then 5 | 28 min at tt, from 77 to 105 min into the run |
-| `ota1_loop` | 1 | 13 to 19 min |
-| `ota2_loop` | 1 | 2 to 3 min |
-| `trim` | 1 | 8 to 15 min a sample, 32 samples |
-| `startup` | 1 | 8 to 14 min |
-| `trim_range` | 1 | under a minute a sample, 30 samples at tt |
-| `model` | up to 5 | about 3 min at ss_hot, and once more for its planted fault |
+| `modulator` | 1, then 2 | 6.1 to 7.1 min at tt, ss_cold and ss_hot (search 1.2 to 1.4 min, then the two decks), 21.3 min at ff_cold (the decks 18.5 min) |
+| `model_dc` | 1, then 5 | 6.5 min at tt |
+| `ota1_loop` | 1 | 28 to 34 s |
+| `ota2_loop` | 1 | 8 to 11 s |
+| `trim` | 1 | 2.0 to 3.9 min a sample, 32 samples |
+| `startup` | 1 | 1.6 to 2.0 min at tt, ss_cold and ss_hot, 6.1 min at ff_cold |
+| `trim_range` | 1 | 11 to 28 s a run, 30 samples at tt and the nominal die at each corner |
+| `model` | 1 | 47 s at ss_hot, and once more for its planted fault |
+| `flow` | 1 | 2 min |
 
-The row ci-time in `signoff/pending` holds the CI time open, and the wall time of the whole run is given there. The design note CI run time gives the iteration counts of the whole-macro decks and what was tried.
+Before these changes CI took 97 to 108 minutes (commits f121422, 4999c22 and f684036). The design note CI run time gives the iteration counts of the whole-macro decks with both settings and what was tried.
 
 ## Testbenches
 
