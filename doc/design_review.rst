@@ -155,10 +155,10 @@ Once every locked row was met on the extracted trim core, the plan to cut the CI
    * - 18
      - The 30-minute CI target did not follow from the plan's own numbers: the bench table was estimated at 250 core-minutes before any run, and CI measured 97 to 108 minutes on 8 cores.
      - medium
-     - The plan carries measured times. The README's bench-time table gives each bench's time with the CI run that made it, and the pending row ci-time states any overrun with its cause.
-     - README, section CI time; ``signoff/pending``.
+     - The plan carries measured times. The README's bench-time table gives each bench's time with the CI run that made it. An overrun of the 30 minutes would stand in ``signoff/pending`` with its cause, and there is none, since the CI run of commit ccb3ce5 took 24 minutes.
+     - README, section CI time, with the CI run of commit ccb3ce5 (24 minutes on 8 cores, the longest run 21.3 minutes).
    * - 20
      - Every deck that holds the co-simulated logic ran with trtol 1, because ngspice cuts trtol from 7 to 1 for any XSPICE device and overrides an ``.option trtol``.
      - high
      - ``modulator.sp``, ``trim_search.sp`` and ``startup.sp`` set xtrtol=7 in their control blocks unless the run's ``.spiceinit`` sets its own, and the comparison of row 17 accepts it. A ``modulator`` deck at tt took 150,398 Newton iterations and 28,241 time points against 390,405 and 76,257 with trtol 1.
-     - The comparison record of row 17; CI wall time in the README.
+     - The comparison record of row 17; the CI run of commit ccb3ce5, 24 minutes on 8 cores against 97 to 108 before (README, section CI time).

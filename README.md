@@ -109,10 +109,11 @@ Each transient starts with `en` low and runs the production sequence of the macr
 | `rtl/` | `trim_search.sv`, the trim search |
 | `model/` | `abetrim.sv`, the real-number model of the modulator, its testbench, which writes the bitstream of a coherent tone or a DC input, and `trim_path.sv`, OTA1 open loop with the ladder and the latch, which drives the trim search's Icarus bench |
 | `benches/` | ngspice testbenches, run by `signoff` |
-| `scripts/` | Measurement code (the bitstream's triangular average, the trim bench figures, the output spectrum and SNDR, the model's parameters, the curves read from bench output), the writer of the macro levels and the deck runner of the command benches, and the plot scripts |
+| `scripts/` | Measurement code (the bitstream's triangular average, the trim bench figures, the output spectrum and SNDR, the model's parameters, the curves read from bench output, the truncation tolerance comparison), the writer of the macro levels and the deck runner of the command benches, the record scripts and the plot scripts |
 | `tests/` | Unit tests, the logic testbench, test cases and planted faults |
 | `signoff/` | The configuration, the locked limits and the pending list |
-| `doc/` | Datasheet, design review table, trim budget, crossing table and design notes |
+| `sweeps/` | Configurations run outside CI: the crossings of the corner ranges and the benches with trtol 1 |
+| `doc/` | Datasheet, design review table, trim budget, crossing table, the records that the record scripts write, and design notes |
 
 ## Macro ports
 
