@@ -4,9 +4,9 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts decks.tcl]
 
-# The tester trims at room temperature and the nominal supply
-set testerTemp 27
-set testerVdd 1.8
+# The tester's conditions, which the search takes too
+set testerTemp $decks::testerTemp
+set testerVdd $decks::testerVdd
 
 proc give_up {message} {
     puts stderr "trim bench cannot run: $message"

@@ -6,7 +6,11 @@ foreach file {levels trim_figures} {
     source [file join [file dirname [file normalize [info script]]] $file.tcl]
 }
 
-namespace eval decks {}
+namespace eval decks {
+    # The tester trims at room temperature and the nominal supply
+    variable testerTemp 27
+    variable testerVdd 1.8
+}
 
 interp alias {} decks::read_file {} levels::read_file
 interp alias {} decks::write_file {} levels::write_file
@@ -113,12 +117,14 @@ proc decks::levels {root work} {
     }
 }
 
-# Run the production search at 27 C and 1.8 V with the corner's process and
+# Run the production search at the tester's conditions with the corner's process and
 # mismatch sample, and return the code the tester read
 proc decks::search {root work header image} {
     global env
+    variable testerTemp
+    variable testerVdd
     set body [read_file [file join $root benches trim_search.sp]]
-    write $work search [compose $body [trimfig::header_at $header 27 1.8] $env(SIGNOFF_NETLIST) \
+    write $work search [compose $body [trimfig::header_at $header $testerTemp $testerVdd] $env(SIGNOFF_NETLIST) \
         [file join $work search_levels.spice] {}] $image
     set log [dict get [run $work search] search]
     set code [trimfig::code_value [trimfig::figure $log trim_code]]
@@ -153,12 +159,18 @@ proc decks::convert {root work header image code inputs} {
     return [run $work [dict keys $inputs]]
 }
 
-# Static-pin parameters of a trim code
-proc decks::code_params {code} {
-    set params {}
+# Lines that set a trim code, one a bit, most significant first; the
+# pattern takes the bit's number and its value
+proc decks::code_lines {code pattern} {
+    set lines {}
     set bit 0
     foreach value [trimfig::code_bits $code] {
-        lappend params ".param code_b[incr bit]=$value"
+        lappend lines [format $pattern [incr bit] $value]
     }
-    return $params
+    return $lines
+}
+
+# Static-pin parameters of a trim code
+proc decks::code_params {code} {
+    return [code_lines $code ".param code_b%d=%s"]
 }

@@ -108,12 +108,7 @@ print onoise_total
 
 # Code as the seven selector alters of the OTA1 fixture
 proc modelbench::code_alters {code} {
-    set lines {}
-    set bit 0
-    foreach value [trimfig::code_bits $code] {
-        lappend lines "alter vsel[incr bit] dc = $value"
-    }
-    return $lines
+    return [decks::code_lines $code "alter vsel%d dc = %s"]
 }
 
 # Simulate the blocks at the header's corner and return the model's
