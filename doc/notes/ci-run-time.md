@@ -39,7 +39,7 @@ The three decks set `xtrtol=7` in their control blocks, unless the run's `.spice
 
 `make trtol-compare` runs every deck that holds the logic once as the decks set it and once with `set xtrtol=1` in signoff's `.spiceinit` (`sweeps/trtol1.toml`), and writes the record Truncation tolerance comparison. It runs `trim` on four mismatch samples at each of the four corners, `modulator`, `startup` and `model_dc` on the nominal die at tt and ss_cold, and `ota1_loop` at 27 C and 1.8 V for OTA1's open-loop gain, through which OTA1's differential output at each of the seven strobes of a search is referred to its input. The search runs at 27 C and 1.8 V, so the searches at ss_cold and ss_hot are the same simulation.
 
-Every one of the 20 searches compared meets the test of the design review (third round, row 17). The worst difference at a strobe is 0.011 mV at OTA1's input (ff_cold, sample 1, strobe 2). Seventeen searches end on the same code both ways. Three part where the latch took another decision on the same OTA1 output.
+Every one of the 20 searches compared meets the test of the design review (third round, row 17). The worst difference at a strobe is 0.011 mV at OTA1's input (ff_cold, sample 1, strobe 2). The largest differences come at strobes where OTA1's output lies 300 to 800 mV from zero (0.82 mV there at most, tt sample 1, strobe 2). There the small-signal gain of the operating point overstates the gain, so the figure at OTA1's input is an estimate, while the decision at such a strobe is not in doubt. At every strobe compared with less than 60 mV at OTA1's output, the two settings differ by at most 0.093 mV at the output (ff_cold sample 4, strobe 3), 0.0014 mV at the input. Seventeen searches end on the same code both ways. Three part where the latch took another decision on the same OTA1 output.
 
 | Die | Step in which the codes part | OTA1 output there, xtrtol 7 and trtol 1 (mV) | At OTA1's input (mV) | Codes |
 |---|---|---|---|---|

@@ -23,7 +23,7 @@ An ideal CMFB alone does not place the output where the switched-capacitor CMFB 
 
 The fixture now lets the circuit set the operating point. A behavioural source gives the ideal CMFB's charge balance, v(cmfb) = v(vbn) + (v(outp) + v(outn))/2 - v(vcm), where vbn is the net to which the sense capacitors are charged in c1 (vbn1 at the trim core's vbn port for OTA1, vbn for OTA2). It drives the CMFB gate through 1 kOhm and 1e9 H. The inductor is a short in `.op`, is open in `.ac`, and holds its current in a short transient. The DC return keeps its inductors at 1e9 H throughout.
 
-Each run starts with one clocked run of 40 clocks in phase 2 at code 64 (OTA2 in phase 2), from the operating point, in which the switched-capacitor CMFB alone holds the gate. The run prints how far the output common mode (`cm_settle_mv`) and the gate (`cmfb_settle_mv`) settle from the operating point, both as the mean of the last whole clock. A source in series with the behavioural source then moves every operating point by `cm_settle_mv`, so the AC runs at the output common mode where the clocked circuit settles. The bench refuses a run whose output common mode settles more than 20 mV from the operating point, or whose operating point in any setting lies more than 20 mV from vcm (`cm_op_error_mv`). The held CMFB loop gain for `cm_pm_deg` still ties the gate to its value at the operating point through vhold and compares it with the gate free.
+Each run starts with one clocked run of 40 clocks in phase 2 at code 64 (OTA2 in phase 2), from the operating point, in which the switched-capacitor CMFB alone holds the gate. The run prints how far the output common mode (`cm_settle_mv`) and the gate (`cmfb_settle_mv`) settle from the operating point, both as the mean of the last whole clock. Forty clocks are enough. In every run at the CI corners and at the crossings, the output common mode after 20 clocks lies within 5 uV of its value after 40. A source in series with the behavioural source then moves every operating point by `cm_settle_mv`, so the AC runs at the output common mode where the clocked circuit settles. The bench refuses a run whose output common mode settles more than 20 mV from the operating point, or whose operating point in any setting lies more than 20 mV from vcm (`cm_op_error_mv`). The held CMFB loop gain for `cm_pm_deg` still ties the gate to its value at the operating point through vhold and compares it with the gate free.
 
 In the loop benches, the operating points and the AC runs use the sparse solver. The clocked run keeps KLU, because with the sparse solver the clocked run of `ota2_loop` at ss_hot stopped at 5.6 ps with a time step too small at node iref. Both loop benches also print `dc_gain_db`, the least open-loop differential gain (outp - outn)/(inp - inn) at 1 kHz over the settings, from the voltage injection.
 
