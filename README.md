@@ -43,7 +43,7 @@ The trim core is simulated from its extracted layout (capacitance only) and ever
 
 1. The model's parameters come from decks of the extracted trim core and the other schematics at the row's corner, and its noise from .noise estimates: 222 uV rms a clock at the input (kT/C of Cs1 and OTA1) and 266.6 uV rms a decision at the latch (guide Latch noise in the model). Without either noise term the model gives 58.41 dB at ss_hot, so at this level the quantization noise and the loop's own errors set the SNDR. `model_dc` holds code 69, which the search finds on the nominal die at tt.
 
-The goal range_sigmas (trim range over untrimmed sigma, at least 6) is 19.70 / 2.484 = 7.93. All four planted faults were caught, and `signoff run` ended SIGNOFF PASS for both `signoff/abetrim.toml` and `signoff/trimcore.toml`. `.ci/run` exited 0 after 24 minutes. The nominal die trims to code 69 at tt and to code 58 at the other three corners. With trtol 1, which every deck that holds the logic ran before it set xtrtol=7, the nominal die trims to 58 at tt as well, because at its first step the latch reads 5.8 mV at OTA1's output, 0.047 mV at its input, and decides it either way (record Truncation tolerance comparison, design note CI run time). The same holds for sample 2 at tt, whose offset is 0.437 mV with code 60 and 0.173 mV with code 59. Outside CI, `make trim-record` ran the trim bench on 30 mismatch samples at each of the four corners with trtol 1 (commit 3803eb8 for tt and ss_hot, 3b29925 for ss_cold and ff_cold), and all 120 samples met the 1 mV. The worst read 0.371 mV at tt, 0.486 mV at ss_cold, 0.619 mV at ss_hot and 0.368 mV at ff_cold (`doc/trim_record.md`). At the crossings of the corner ranges (guide Corner crossings, outside CI, commits 5a50afc and d15d073), every row that the crossings run is met at all four, on the extracted trim core and, for OTA1's rows, on its schematic as well. The trim logic passed its Icarus bench around the real-number trim path with 0 failures in 4621 cases and no unknown output after reset.
+The goal range_sigmas (trim range over untrimmed sigma, at least 6) is 19.70 / 2.484 = 7.93. All four planted faults were caught, and `signoff run` ended SIGNOFF PASS for both `signoff/abetrim.toml` and `signoff/trimcore.toml`. `.ci/run` exited 0 after 24 minutes. A second `.ci/run` on a clean clone of commit 6a7e08b, after the deck runner's code lines were shared, gave the same figures and exited 0 after 23 minutes. The nominal die trims to code 69 at tt and to code 58 at the other three corners. With trtol 1, which every deck that holds the logic ran before it set xtrtol=7, the nominal die trims to 58 at tt as well, because at its first step the latch reads 5.8 mV at OTA1's output, 0.047 mV at its input, and decides it either way (record Truncation tolerance comparison, design note CI run time). The same holds for sample 2 at tt, whose offset is 0.437 mV with code 60 and 0.173 mV with code 59. Outside CI, `make trim-record` ran the trim bench on 30 mismatch samples at each of the four corners with trtol 1 (commit 3803eb8 for tt and ss_hot, 3b29925 for ss_cold and ff_cold), and all 120 samples met the 1 mV. The worst read 0.371 mV at tt, 0.486 mV at ss_cold, 0.619 mV at ss_hot and 0.368 mV at ff_cold (`doc/trim_record.md`). At the crossings of the corner ranges (guide Corner crossings, outside CI, commits 5a50afc and d15d073), every row that the crossings run is met at all four, on the extracted trim core and, for OTA1's rows, on its schematic as well. The trim logic passed its Icarus bench around the real-number trim path with 0 failures in 4621 cases and no unknown output after reset.
 
 ## Using it
 
