@@ -6,7 +6,7 @@ CELLS := ota1 ota2 trim_ladder trim_mirror sc1 sc2 latch clockgen bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists logic layout layout-plot modulator clock-timing resistor-tc plots test unit-test signoff pending schematics flow clean trim-record crossings model-dc trtol-compare
+.PHONY: all build netlists logic layout layout-plot modulator clock-timing resistor-tc plots test unit-test signoff pending schematics flow clean trim-record crossings model-dc trtol-compare tone-record
 
 all: build modulator
 
@@ -127,6 +127,10 @@ trim-record: build
 TRTOL_CORES ?= 6
 trtol-compare: build
 	tclsh scripts/trtol_record.tcl $(TRTOL_CORES)
+
+# Convert a -6 dBFS tone on the transistors and in the model at tt and ss_hot, and write the record (not in CI)
+tone-record: build
+	tclsh scripts/tone_record.tcl
 
 # Run each block's shortest bench at the crossings of the corner ranges (not in CI)
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ff_rc_high,ss_rc_low

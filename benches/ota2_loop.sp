@@ -104,12 +104,20 @@ cwdecb decb 0 20f
 
 * DC return with the level shift vcm - vcmi; the inductors open it for .ac
 * and hold its current in the clocked run
-efbp fbp 0 vol='v(outn)-v(vcm)+v(vcmi)'
-efbn fbn 0 vol='v(outp)-v(vcm)+v(vcmi)'
+efbp fbp 0 vol='v(outn)-v(vcm)+v(vcmi)+v(swing)/2'
+efbn fbn 0 vol='v(outp)-v(vcm)+v(vcmi)-v(swing)/2'
 rfbp fbp fbp2 100k
 rfbn fbn fbn2 100k
 lfbp fbp2 sump 1e9
 lfbn fbn2 sumn 1e9
+
+* Differential output at DC for a sweep of the static transfer: the return
+* then holds outp - outn near v(swing), with the CMFB still ideal at DC. The
+* current of iswing sets v(swing) across 1 ohm, in place of a voltage source,
+* because the extra branch row of a voltage source changes KLU's pivoting, and
+* with it OTA2's operating point at ss_hot failed to converge.
+iswing 0 swing 0
+rswing swing 0 1
 
 * Set the CMFB gate at DC from the charge balance of the ideal switched-capacitor
 * CMFB, whose sense capacitors are charged to vcm - vbn in c1. The inductor shorts

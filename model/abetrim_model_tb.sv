@@ -11,6 +11,9 @@ module abetrim_model_tb;
     integer skip = 512;
     integer tone = 67;
     real amplitude = 0.5;
+    // Starting phase of the tone in rad. It is read from +tone_phase=, because
+    // the model itself reads +phase= as its integrating time.
+    real tone_phase = 0.0;
     real dc = 0.0;
     string out = "bitstream.txt";
 
@@ -23,6 +26,7 @@ module abetrim_model_tb;
         void'($value$plusargs("skip=%d", skip));
         void'($value$plusargs("tone=%d", tone));
         void'($value$plusargs("amplitude=%f", amplitude));
+        void'($value$plusargs("tone_phase=%f", tone_phase));
         void'($value$plusargs("dc=%f", dc));
         void'($value$plusargs("out=%s", out));
         pi = 3.14159265358979;
@@ -34,7 +38,7 @@ module abetrim_model_tb;
 
         // Set each input on the falling edge, read the decision after the rising edge
         for (index = -skip; index < samples; index = index + 1) begin
-            vin = dut.vref * (dc + amplitude * $sin(2.0 * pi * tone * index / samples));
+            vin = dut.vref * (dc + amplitude * $sin(2.0 * pi * tone * index / samples + tone_phase));
             #25 clk = 1'b1;
             #1;
             if (index >= 0)

@@ -106,6 +106,36 @@ print onoise_total
 }]
 }
 
+# Control block for an OTA's static transfer in its loop fixture, parked in
+# the integrating phase as in loop_control: iswing sweeps the differential
+# output through the DC return and curve.txt holds output against input
+proc modelbench::curve_control {select} {
+    return [string map [list @SELECT@ [join $select \n]] {
+.control
+set num_threads=1
+save outp outn inp inn
+
+* integrating phase and code, CMFB clocks parked
+setplot const
+let dvdd_level = @vdvdd[dc]
+let dvdd_low = -dvdd_level
+@SELECT@
+alter vc2hold dc = $&const.dvdd_level
+alter vc2bhold dc = $&const.dvdd_low
+
+* sweep the output with the sparse solver, which the loop benches' operating points need
+option sparse
+dc iswing -1.5 1.5 0.02
+let vout = v(outp) - v(outn)
+let vin = v(inp) - v(inn)
+set wr_singlescale
+set wr_vecnames
+wrdata curve.txt vout vin
+.endc
+.end
+}]
+}
+
 # Code as the seven selector alters of the OTA1 fixture
 proc modelbench::code_alters {code} {
     return [decks::code_lines $code "alter vsel%d dc = %s"]
@@ -130,15 +160,20 @@ proc modelbench::parameters {work header netlist levels code temp vdd} {
 
     # A drawn trim core is flat, so its inner nets carry the instance path with _
     set select [list "alter vphase1 dc = 0" {*}[code_alters $code]]
-    set body "[decks::circuit [decks::read_file [file join $root benches ota1_loop.sp]]][loop_control xcore.xota.cmfb 4e-12 $select]"
-    if {"ota1" ni [levels::subckt_names $text]} {
-        set body [string map {xcore.xota. xcore.xota_} $body]
+    set circuit [decks::circuit [decks::read_file [file join $root benches ota1_loop.sp]]]
+    foreach {name control} [list ota1 [loop_control xcore.xota.cmfb 4e-12 $select] ota1_curve [curve_control $select]] {
+        set body $circuit$control
+        if {"ota1" ni [levels::subckt_names $text]} {
+            set body [string map {xcore.xota. xcore.xota_} $body]
+        }
+        decks::write $work $name [decks::compose $body $header $netlist $levels {}] ""
     }
-    decks::write $work ota1 [decks::compose $body $header $netlist $levels {}] ""
 
     set select {"alter vphase1 dc = 0" "alter rpullon = 1e12"}
-    set body "[decks::circuit [decks::read_file [file join $root benches ota2_loop.sp]]][loop_control xota.cmfb 1e-12 $select]"
-    decks::write $work ota2 [decks::compose $body $header $netlist $levels {}] ""
+    set circuit [decks::circuit [decks::read_file [file join $root benches ota2_loop.sp]]]
+    foreach {name control} [list ota2 [loop_control xota.cmfb 1e-12 $select] ota2_curve [curve_control $select]] {
+        decks::write $work $name [decks::compose $circuit$control $header $netlist $levels {}] ""
+    }
 
     set body [decks::read_file [file join $root benches latch_threshold.sp]]
     decks::write $work latch [decks::compose $body $header $netlist $levels {}] ""
@@ -151,7 +186,7 @@ proc modelbench::parameters {work header netlist levels code temp vdd} {
     set body [decks::read_file [file join $root benches trim_hold.sp]]
     decks::write $work hold [decks::compose $body $header $netlist $levels $params] ""
 
-    set logs [decks::run $work {capacitors ota1 ota2 latch hold}]
+    set logs [decks::run $work {capacitors ota1 ota2 ota1_curve ota2_curve latch hold}]
 
     # Latch noise with its inputs at OTA2's output common mode, once OTA2 has given it
     set common [trimfig::figure [dict get $logs ota2] output_cm_v]
@@ -186,6 +221,21 @@ proc modelbench::parameters {work header netlist levels code temp vdd} {
         dict set parameters swing$stage [expr {min([trimfig::figure $log high_level], -[trimfig::figure $log low_level])}]
         dict set noise ota$stage [trimfig::figure $log onoise_total]
     }
+
+    # Write each OTA's static transfer, its offset taken out, for the model
+    set curves [dict create]
+    foreach stage {1 2} {
+        set curve [modelfig::read_transfer [file join $work ota${stage}_curve curve.txt]]
+        set path [file join $work ota${stage}_curve.txt]
+        modelfig::write_curve $path $curve
+        dict set curves curve$stage $path
+        puts "ota$stage static transfer ($path): [llength $curve] points from\
+            [format %.4g [lindex $curve 0 0]] V to [format %.4g [lindex $curve end 0]] V at the output"
+        foreach {suffix level} {0v 0.0 0v25 0.25 0v5 0.5} {
+            puts [format "ota%d_gain_%s = %.4g" $stage $suffix [modelfig::worst_gain $curve $level]]
+        }
+    }
+
     dict set parameters vos1 [expr {[trimfig::figure [dict get $logs hold] ota_offset_mv] / 1000.0}]
     dict set parameters vos2 [expr {-[trimfig::figure [dict get $logs ota2] input_v]}]
     set log [dict get $logs latch]
@@ -202,7 +252,7 @@ proc modelbench::parameters {work header netlist levels code temp vdd} {
     dict set parameters noise_latch [modelfig::latch_noise $output $core $gain]
     puts [format "latch noise at its inputs (.noise estimate): preamplifier %.4g uV, core %.4g uV, gain %.4g" \
         [expr {1e6 * $output / $gain}] [expr {1e6 * $core / $gain}] $gain]
-    return $parameters
+    return [dict merge $parameters $curves]
 }
 
 # Compile the model and its testbench into the work folder
@@ -214,7 +264,9 @@ proc modelbench::compile {work} {
     return $image
 }
 
-# Run the model with its parameters and return the bitstream as +-1 values
+# Run the model with its parameters and return the bitstream as +-1 values.
+# The curves in the parameters (curve1, curve2) go to the model as files;
+# without them the model takes each OTA as its DC gain alone.
 proc modelbench::run_model {work image name parameters args} {
     set out [file join $work $name.txt]
     file delete $out
@@ -224,7 +276,10 @@ proc modelbench::run_model {work image name parameters args} {
     return [spectrum::read_record $out]
 }
 
-# Simulate the blocks, write the parameters to parameters.txt and print them
+# Simulate the blocks, write the parameters to parameters.txt and print them.
+# The parameters hold the paths of the OTAs' static transfer curves as curve1
+# and curve2, which modelfig::plusargs passes on; remove both keys to run the
+# linear model.
 proc modelbench::measure {work code} {
     global env
     set header [decks::read_file $env(SIGNOFF_HEADER)]
@@ -232,7 +287,11 @@ proc modelbench::measure {work code} {
         $code $env(SIGNOFF_TEMP) $env(SIGNOFF_VDD)]
     set lines {}
     dict for {name value} $parameters {
-        lappend lines [format "%s %.9g" $name $value]
+        if {$name in {curve1 curve2}} {
+            lappend lines "$name $value"
+        } else {
+            lappend lines [format "%s %.9g" $name $value]
+        }
     }
     decks::write_file [file join $work parameters.txt] "[join $lines \n]\n"
     puts "model parameters (parameters.txt):"

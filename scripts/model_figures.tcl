@@ -1,6 +1,7 @@
 # Model parameters from transistor runs
 
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] dc_error.tcl]
 
 namespace eval modelfig {
     variable boltzmann 1.380649e-23
@@ -129,14 +130,136 @@ proc modelfig::latch_noise {output_rms core_rms gain} {
     return [expr {hypot($output_rms, $core_rms) / $gain}]
 }
 
-# Write model parameters as plusargs, one per line
+# Write model parameters as plusargs, one per line. The curves (curve1,
+# curve2) are file paths and must exist; every other parameter is a number.
 proc modelfig::plusargs {parameters} {
     set args {}
     dict for {name value} $parameters {
+        if {$name in {curve1 curve2}} {
+            if {![file isfile $value]} {
+                fail "curve $name is not a file: $value"
+            }
+            lappend args "+$name=$value"
+            continue
+        }
         if {![string is double -strict $value]} {
             fail "parameter $name is not a number: $value"
         }
         lappend args "+$name=[format %.9g $value]"
     }
     return $args
+}
+
+# Static transfer of an OTA from rows of sweep value, differential output
+# and differential input, in any order. The rows are put in sweep order, with
+# the output rising, and cut to the run around zero output over which output
+# and input both rise, so that a tail where the output folds back is dropped.
+# Returns rows of output and input, with the input at zero output (the
+# offset) subtracted.
+proc modelfig::transfer_curve {rows} {
+    foreach row $rows {
+        if {[llength $row] != 3} {
+            fail "a transfer row must hold a sweep value, an output and an input: $row"
+        }
+        foreach value $row {
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                fail "a transfer row holds no number: $row"
+            }
+        }
+    }
+    if {[llength $rows] < 2} {
+        fail "a transfer needs two rows at least"
+    }
+    set rows [lsort -real -index 0 $rows]
+    if {[lindex $rows end 1] < [lindex $rows 0 1]} {
+        set rows [lreverse $rows]
+    }
+
+    # Find the segment through zero output
+    set below -1
+    for {set index 0} {$index < [llength $rows] - 1} {incr index} {
+        if {[lindex $rows $index 1] <= 0.0 && [lindex $rows $index+1 1] > 0.0} {
+            set below $index
+            break
+        }
+    }
+    if {$below < 0} {
+        fail "the sweep does not cross zero output"
+    }
+    lassign [lindex $rows $below] -> out0 in0
+    lassign [lindex $rows $below+1] -> out1 in1
+    if {$in1 <= $in0} {
+        fail "the input does not rise with the output at zero output"
+    }
+    set offset [expr {$in0 - $out0 * ($in1 - $in0) / ($out1 - $out0)}]
+
+    # Walk out from zero while output and input both rise
+    set last [expr {$below + 1}]
+    while {$last + 1 < [llength $rows]} {
+        lassign [lindex $rows $last] -> out in
+        lassign [lindex $rows $last+1] -> nextOut nextIn
+        if {$nextOut <= $out || $nextIn <= $in} {
+            break
+        }
+        incr last
+    }
+    set first $below
+    while {$first > 0} {
+        lassign [lindex $rows $first] -> out in
+        lassign [lindex $rows $first-1] -> nextOut nextIn
+        if {$nextOut >= $out || $nextIn >= $in} {
+            break
+        }
+        incr first -1
+    }
+
+    set curve {}
+    foreach row [lrange $rows $first $last] {
+        lassign $row -> out in
+        lappend curve [list $out [expr {$in - $offset}]]
+    }
+    return $curve
+}
+
+# Read a curve deck's wrdata table as a transfer curve. Its first column is
+# the sweep, named after the swept source's kind (i-sweep, v-sweep), then
+# come vout and vin.
+proc modelfig::read_transfer {path} {
+    if {[catch {open $path r} channel]} {
+        fail "cannot read $path"
+    }
+    set scale [lindex [regexp -all -inline {\S+} [gets $channel]] 0]
+    close $channel
+    if {![string match {[iv]-sweep} $scale]} {
+        fail "$path does not begin with a sweep column"
+    }
+    return [transfer_curve [dcerror::read_table $path [list $scale vout vin]]]
+}
+
+# Incremental gain of a curve at an output voltage, from the segment that holds it
+proc modelfig::curve_gain {curve output} {
+    for {set index 0} {$index < [llength $curve] - 1} {incr index} {
+        lassign [lindex $curve $index] out0 in0
+        lassign [lindex $curve $index+1] out1 in1
+        if {$output >= $out0 && $output <= $out1} {
+            return [expr {($out1 - $out0) / ($in1 - $in0)}]
+        }
+    }
+    fail "output $output V lies outside the curve"
+}
+
+# Lower of the incremental gains at +level and -level
+proc modelfig::worst_gain {curve level} {
+    return [expr {min([curve_gain $curve $level], [curve_gain $curve [expr {-$level}]])}]
+}
+
+# Write a curve as lines of output and input voltage, which the model reads
+proc modelfig::write_curve {path curve} {
+    set lines {}
+    foreach row $curve {
+        lappend lines [format "%.9g %.9g" {*}$row]
+    }
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
 }

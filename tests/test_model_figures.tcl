@@ -139,6 +139,132 @@ test plusargs-garbled {a parameter that is no number fails} -body {
     modelfig::plusargs {cs1 5e-13 tau1 {}}
 } -returnCodes error -result {parameter tau1 is not a number: }
 
+test plusargs-curve {a curve is passed as its path} -body {
+    set path [file join $root tests cases model straight_gain100.txt]
+    expr {[modelfig::plusargs [list gain1 1250 curve1 $path]] eq [list +gain1=1250 +curve1=$path]}
+} -result 1
+
+test plusargs-curve-missing {a curve that is no file fails} -body {
+    modelfig::plusargs {gain1 1250 curve2 /nonexistent/ota2_curve.txt}
+} -returnCodes error -result {curve curve2 is not a file: /nonexistent/ota2_curve.txt}
+
+# transfer_curve and read_transfer
+proc case_path {name} {
+    global root
+    return [file join $root tests cases model $name]
+}
+
+# The case holds a gain of 100 within 0.2 V, 50 above and 25 below, an offset
+# of 2 mV, and a tail at each end that the sweep must drop
+set knownCurve {{-0.6 -0.018} {-0.5 -0.014} {-0.4 -0.01} {-0.3 -0.006} {-0.2 -0.002} {-0.1 -0.001}
+    {0.0 0.0} {0.1 0.001} {0.2 0.002} {0.3 0.004} {0.4 0.006} {0.5 0.008} {0.6 0.01}}
+
+proc same_curve {curve expected} {
+    if {[llength $curve] != [llength $expected]} {
+        return "[llength $curve] points, not [llength $expected]"
+    }
+    foreach row $curve want $expected {
+        foreach value $row target $want {
+            if {abs($value - $target) > 1e-12} {
+                return "row $row, not $want"
+            }
+        }
+    }
+    return same
+}
+
+test transfer-descending {a descending sweep is put in order, its offset taken out and its tails dropped} -body {
+    same_curve [modelfig::read_transfer [case_path transfer_descending.txt]] $knownCurve
+} -result same
+
+test transfer-unsorted {rows in any order give the same curve} -body {
+    set rows {}
+    foreach row $knownCurve {
+        lassign $row out in
+        lappend rows [list $out $out [expr {$in + 0.002}]]
+    }
+    set shuffled [concat [lrange $rows 7 end] [lreverse [lrange $rows 0 6]]]
+    same_curve [modelfig::transfer_curve $shuffled] $knownCurve
+} -result same
+
+test transfer-offset-between {an offset of 1 mV between two points is interpolated} -body {
+    set curve [modelfig::transfer_curve {{-1 -0.15 -0.0005} {0 0.05 0.0015} {1 0.25 0.0035}}]
+    format "%.6f %.6f" [lindex $curve 0 1] [lindex $curve 1 1]
+} -result {-0.001500 0.000500}
+
+test transfer-inverted {a sweep whose output falls is turned round} -body {
+    set rows {}
+    foreach row $knownCurve {
+        lassign $row out in
+        lappend rows [list [expr {-$out}] $out [expr {$in + 0.002}]]
+    }
+    same_curve [modelfig::transfer_curve $rows] $knownCurve
+} -result same
+
+test transfer-no-crossing {a sweep that never reaches zero output fails} -body {
+    modelfig::transfer_curve {{0 0.1 0.001} {1 0.2 0.002}}
+} -returnCodes error -result {the sweep does not cross zero output}
+
+test transfer-falling-input {an input that falls with the output at zero fails} -body {
+    modelfig::transfer_curve {{0 -0.1 0.001} {1 0.1 -0.001}}
+} -returnCodes error -result {the input does not rise with the output at zero output}
+
+test transfer-short-row {a row without its input fails} -body {
+    modelfig::transfer_curve {{0 -0.1 0.001} {1 0.1}}
+} -returnCodes error -result {a transfer row must hold a sweep value, an output and an input: 1 0.1}
+
+test transfer-garbled {a garbled table fails} -body {
+    modelfig::read_transfer [case_path transfer_garbled.txt]
+} -returnCodes error -match glob -result {*line 5: '3.00000000#0e-03' is not a number}
+
+test transfer-missing {a missing table fails} -body {
+    modelfig::read_transfer [case_path no_such_transfer.txt]
+} -returnCodes error -match glob -result {cannot read *no_such_transfer.txt}
+
+test transfer-no-sweep {a table without its sweep column fails} -body {
+    modelfig::read_transfer [case_path straight_gain100.txt]
+} -returnCodes error -match glob -result {*straight_gain100.txt does not begin with a sweep column}
+
+test transfer-no-input {a table without the input column fails} -body {
+    modelfig::read_transfer [case_path transfer_no_input.txt]
+} -returnCodes error -match glob -result {*has no column vin}
+
+# curve_gain and worst_gain
+test gain-zero {the gain at zero output is 100} -body {
+    format %.3f [modelfig::curve_gain $knownCurve 0.0]
+} -result 100.000
+
+test gain-sides {the gains at +0.25 and -0.25 V are 50 and 25} -body {
+    list [format %.3f [modelfig::curve_gain $knownCurve 0.25]] [format %.3f [modelfig::curve_gain $knownCurve -0.25]]
+} -result {50.000 25.000}
+
+test gain-worst-negative {the worst gain at 0.5 V comes from the negative side} -body {
+    format %.3f [modelfig::worst_gain $knownCurve 0.5]
+} -result 25.000
+
+test gain-worst-positive {the worst gain comes from the positive side once the curve is mirrored} -body {
+    set mirrored {}
+    foreach row [lreverse $knownCurve] {
+        lassign $row out in
+        lappend mirrored [list [expr {-$out}] [expr {-$in}]]
+    }
+    list [format %.3f [modelfig::curve_gain $mirrored 0.5]] [format %.3f [modelfig::worst_gain $mirrored 0.5]]
+} -result {25.000 25.000}
+
+test gain-outside {an output beyond the curve fails} -body {
+    modelfig::worst_gain $knownCurve 0.8
+} -returnCodes error -result {output 0.8 V lies outside the curve}
+
+# write_curve
+test curve-written {a curve is written as one output and input a line} -body {
+    set path [makeFile {} written_curve.txt]
+    modelfig::write_curve $path {{-0.5 -0.0125} {0.0 0.0} {0.5 0.01}}
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set text
+} -result "-0.5 -0.0125\n0 0\n0.5 0.01\n"
+
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)
 cleanupTests

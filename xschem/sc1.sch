@@ -15,9 +15,9 @@ T {Opens first,
 bottom plate} 1271 336 0 0 0.2 0.2 {}
 T {Crossed into sumn} 1490 286 0 1 0.2 0.2 {}
 T {Resonator capacitor Cgp} 100 470 0 0 0.4 0.4 {}
-T {13 fF only} 320 615 0 0 0.2 0.2 {}
-T {13 fF only} 1271 776 0 0 0.2 0.2 {}
-T {13 fF, g times Ci1} 1040 540 0 0 0.2 0.2 {}
+T {26 fF only} 320 615 0 0 0.2 0.2 {}
+T {26 fF only} 1271 776 0 0 0.2 0.2 {}
+T {26 fF, g times Ci1} 1040 540 0 0 0.2 0.2 {}
 T {Cgp into sump,
 subtracts} 1490 726 0 1 0.2 0.2 {}
 T {Sampling capacitor Cs1n} 100 910 0 0 0.4 0.4 {}
@@ -30,9 +30,9 @@ T {Opens first,
 bottom plate} 1271 1216 0 0 0.2 0.2 {}
 T {Crossed into sump} 1490 1166 0 1 0.2 0.2 {}
 T {Resonator capacitor Cgn} 100 1350 0 0 0.4 0.4 {}
-T {13 fF only} 320 1495 0 0 0.2 0.2 {}
-T {13 fF only} 1271 1656 0 0 0.2 0.2 {}
-T {13 fF, g times Ci1} 1040 1420 0 0 0.2 0.2 {}
+T {26 fF only} 320 1495 0 0 0.2 0.2 {}
+T {26 fF only} 1271 1656 0 0 0.2 0.2 {}
+T {26 fF, g times Ci1} 1040 1420 0 0 0.2 0.2 {}
 T {Cgn into sumn,
 subtracts} 1490 1606 0 1 0.2 0.2 {}
 T {Cs1p is steered into sumn and Cs1n into sump. With Ci1p from sump to outn
@@ -42,12 +42,13 @@ T {Summing nodes to vcmi
 in trim mode} 2011 966 0 0 0.2 0.2 {}
 T {Reset while
 en is low} 2271 966 0 0 0.2 0.2 {}
-T {Ci1, 8 units of 250 fF a side} 2440 820 0 0 0.2 0.2 {}
+T {Ci1, 16 units of 250 fF a side, so that
+OTA1 swings only +-0.3 V a side at -6 dBFS} 2440 620 0 0 0.2 0.2 {}
 T {Summing nodes to vcmi
 in trim mode} 2011 1526 0 0 0.2 0.2 {}
 T {Reset while
 en is low} 2271 1526 0 0 0.2 0.2 {}
-T {Ci1, 8 units of 250 fF a side} 2440 1380 0 0 0.2 0.2 {}
+T {Ci1, 16 units of 250 fF a side} 2440 1370 0 0 0.2 0.2 {}
 T {Output short,
 symmetric injection} 4080 1265 0 0 0.2 0.2 {}
 T {Reset while
@@ -186,7 +187,8 @@ N 3460 860 3630 860 {lab=sump}
 N 3630 860 3750 860 {lab=sump}
 N 1800 1420 2000 1420 {lab=sumn}
 N 2000 1420 2260 1420 {lab=sumn}
-N 2260 1420 2440 1420 {lab=sumn}
+N 2260 1420 2350 1420 {lab=sumn}
+N 2350 1420 2440 1420 {lab=sumn}
 N 2440 1420 2610 1420 {lab=sumn}
 N 2610 1420 2780 1420 {lab=sumn}
 N 2780 1420 2950 1420 {lab=sumn}
@@ -367,6 +369,56 @@ N 800 2480 1120 2480 {lab=vss}
 N 1120 2480 1500 2480 {lab=vss}
 N 1500 2480 1820 2480 {lab=vss}
 N 1820 2480 2100 2480 {lab=vss}
+N 2440 810 2440 860 {lab=sump}
+N 2440 700 2440 750 {lab=outn}
+N 2610 810 2610 860 {lab=sump}
+N 2610 700 2610 750 {lab=outn}
+N 2780 810 2780 860 {lab=sump}
+N 2780 700 2780 750 {lab=outn}
+N 2950 810 2950 860 {lab=sump}
+N 2950 700 2950 750 {lab=outn}
+N 3120 810 3120 860 {lab=sump}
+N 3120 700 3120 750 {lab=outn}
+N 3290 810 3290 860 {lab=sump}
+N 3290 700 3290 750 {lab=outn}
+N 3460 810 3460 860 {lab=sump}
+N 3460 700 3460 750 {lab=outn}
+N 3630 810 3630 860 {lab=sump}
+N 3630 700 3630 750 {lab=outn}
+N 2440 700 2610 700 {lab=outn}
+N 2610 700 2780 700 {lab=outn}
+N 2780 700 2950 700 {lab=outn}
+N 2950 700 3120 700 {lab=outn}
+N 3120 700 3290 700 {lab=outn}
+N 3290 700 3460 700 {lab=outn}
+N 3460 700 3630 700 {lab=outn}
+N 3630 700 4070 700 {lab=outn}
+N 4070 700 4070 1020 {lab=outn}
+N 2440 1580 2440 1630 {lab=outp}
+N 2440 1690 2440 1740 {lab=sumn}
+N 2610 1580 2610 1630 {lab=outp}
+N 2610 1690 2610 1740 {lab=sumn}
+N 2780 1580 2780 1630 {lab=outp}
+N 2780 1690 2780 1740 {lab=sumn}
+N 2950 1580 2950 1630 {lab=outp}
+N 2950 1690 2950 1740 {lab=sumn}
+N 3120 1580 3120 1630 {lab=outp}
+N 3120 1690 3120 1740 {lab=sumn}
+N 3290 1580 3290 1630 {lab=outp}
+N 3290 1690 3290 1740 {lab=sumn}
+N 3460 1580 3460 1630 {lab=outp}
+N 3460 1690 3460 1740 {lab=sumn}
+N 3630 1580 3630 1630 {lab=outp}
+N 3630 1690 3630 1740 {lab=sumn}
+N 2350 1740 2440 1740 {lab=sumn}
+N 2440 1740 2610 1740 {lab=sumn}
+N 2610 1740 2780 1740 {lab=sumn}
+N 2780 1740 2950 1740 {lab=sumn}
+N 2950 1740 3120 1740 {lab=sumn}
+N 3120 1740 3290 1740 {lab=sumn}
+N 3290 1740 3460 1740 {lab=sumn}
+N 3460 1740 3630 1740 {lab=sumn}
+N 2350 1420 2350 1740 {lab=sumn}
 C {ipin.sym} 100 170 0 0 {name=p1 lab=vinp}
 C {ipin.sym} 100 1050 0 0 {name=p2 lab=vinn}
 C {iopin.sym} 3750 860 0 0 {name=p3 lab=sump}
@@ -408,12 +460,28 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3120 1500 0 0 {name=cin5 model=cap_mim_m3_1 W=
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3290 1500 0 0 {name=cin6 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3460 1500 0 0 {name=cin7 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3630 1500 0 0 {name=cin8 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 780 2 0 {name=cip9 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2610 780 2 0 {name=cip10 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2780 780 2 0 {name=cip11 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2950 780 2 0 {name=cip12 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3120 780 2 0 {name=cip13 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3290 780 2 0 {name=cip14 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3460 780 2 0 {name=cip15 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3630 780 2 0 {name=cip16 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2440 1660 2 0 {name=cin9 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2610 1660 2 0 {name=cin10 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2780 1660 2 0 {name=cin11 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2950 1660 2 0 {name=cin12 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3120 1660 2 0 {name=cin13 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3290 1660 2 0 {name=cin14 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3460 1660 2 0 {name=cin15 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3630 1660 2 0 {name=cin16 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 140 1 0 {name=csp1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 320 1 0 {name=csp2 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1020 1 0 {name=csn1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1200 1 0 {name=csn2 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 670 1 0 {name=cgp model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1550 1 0 {name=cgn model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 670 1 0 {name=cgp model=cap_mim_m3_1 W=3.47 L=3.47 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1550 1 0 {name=cgn model=cap_mim_m3_1 W=3.47 L=3.47 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 200 0 1 {name=tspn W=10 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 200 2 1 {name=tspp W=24 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 1080 0 1 {name=tsnn W=10 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}

@@ -11,11 +11,12 @@ T {As tsp} 320 315 0 0 0.2 0.2 {}
 T {2 units of 125 fF} 1000 0 0 0 0.2 0.2 {}
 T {DAC capacitor Cd2p} 100 470 0 0 0.4 0.4 {}
 T {Half of tsp,
-Cd2 is one unit} 320 685 0 0 0.2 0.2 {}
-T {DAC to vdd, 125 fF} 771 646 0 0 0.2 0.2 {}
+Cd2 is half a unit} 320 685 0 0 0.2 0.2 {}
+T {DAC to vdd, 63 fF} 771 646 0 0 0.2 0.2 {}
 T {DAC to vss} 771 746 0 0 0.2 0.2 {}
-T {One unit of 125 fF} 1000 540 0 0 0.2 0.2 {}
-T {0.375 pF,
+T {63 fF, so that Cd2/Ci2 is 0.125
+with integrator 2 scaled by one half} 1000 540 0 0 0.2 0.2 {}
+T {0.31 pF,
 opens first} 1271 776 0 0 0.2 0.2 {}
 T {Crossed into sumn} 1490 726 0 1 0.2 0.2 {}
 T {Sampling capacitor Cs2n} 100 910 0 0 0.4 0.4 {}
@@ -24,11 +25,12 @@ T {As tsn} 320 1195 0 0 0.2 0.2 {}
 T {2 units of 125 fF} 1000 880 0 0 0.2 0.2 {}
 T {DAC capacitor Cd2n} 100 1350 0 0 0.4 0.4 {}
 T {Half of tsn,
-Cd2 is one unit} 320 1565 0 0 0.2 0.2 {}
-T {DAC to vdd, 125 fF} 771 1526 0 0 0.2 0.2 {}
+Cd2 is half a unit} 320 1565 0 0 0.2 0.2 {}
+T {DAC to vdd, 63 fF} 771 1526 0 0 0.2 0.2 {}
 T {DAC to vss} 771 1626 0 0 0.2 0.2 {}
-T {One unit of 125 fF} 1000 1420 0 0 0.2 0.2 {}
-T {0.375 pF,
+T {63 fF, so that Cd2/Ci2 is 0.125
+with integrator 2 scaled by one half} 1000 1420 0 0 0.2 0.2 {}
+T {0.31 pF,
 opens first} 1271 1656 0 0 0.2 0.2 {}
 T {Crossed into sump} 1490 1606 0 1 0.2 0.2 {}
 T {Cs2 and Cd2 share their right plates and switches, and are steered into
@@ -313,8 +315,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 140 1 0 {name=csp1 model=cap_mim_m3_1 W=7
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 320 1 0 {name=csp2 model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1020 1 0 {name=csn1 model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1200 1 0 {name=csn2 model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 670 1 0 {name=cdp model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1550 1 0 {name=cdn model=cap_mim_m3_1 W=7.75 L=7.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 670 1 0 {name=cdp model=cap_mim_m3_1 W=5.43 L=5.43 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 1550 1 0 {name=cdn model=cap_mim_m3_1 W=5.43 L=5.43 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 750 0 0 {name=mcp W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 1630 0 0 {name=mcn W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1520 700 0 1 {name=mtp W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -1,0 +1,234 @@
+#!/usr/bin/env tclsh
+# Tone record of transistors and model
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts trim_figures.tcl]
+cd $root
+
+proc give_up {message} {
+    puts stderr "tone record: $message"
+    exit 1
+}
+
+proc read_text {path} {
+    if {![file readable $path]} {
+        give_up "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The short form runs the 512-clock bench at tt alone and writes under build/
+set reuse 0
+set short 0
+foreach argument $argv {
+    switch -- $argument {
+        --reuse {set reuse 1}
+        --short {set short 1}
+        default {
+            puts stderr "usage: tone_record.tcl ?--reuse? ?--short?"
+            exit 2
+        }
+    }
+}
+if {$short} {
+    set bench tone_short
+    set corners {tt}
+    set out build/signoff/tone-short
+    set record build/signoff/tone-short-record/tone_record.md
+} else {
+    set bench tone
+    set corners {tt ss_hot}
+    set out build/signoff/tone
+    set record doc/tone_record.md
+}
+set trtolOut $out-trtol1
+set runs $out-runs.txt
+set plots [file join [file dirname $record] plots]
+set groups {noiseless noisy}
+set figures {sndr_db {SNDR (dB)} snr_db {SNR (dB)} hd2_dbc {HD2 (dBc)} hd3_dbc {HD3 (dBc)}}
+set outputs {v1p v1n v2p v2n}
+
+proc simulate {arguments} {
+    puts "== signoff sim [join $arguments]"
+    if {[catch {exec signoff sim {*}$arguments >@stdout 2>@stderr} message]} {
+        give_up "signoff sim [join $arguments] failed: $message"
+    }
+}
+
+# Run the bench at both corners with xtrtol=7 and at tt with trtol 1
+if {!$reuse} {
+    set commit [exec git rev-parse --short HEAD]
+    set dirty [expr {[exec git status --porcelain --untracked-files=no] ne ""}]
+    set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+    file delete $runs
+    puts "tone record: $bench at [join $corners {, }] on $commit"
+    simulate [list sweeps/tone.toml $bench --corner [join $corners ,] -j 2 --out $out]
+    simulate [list sweeps/tone_trtol1.toml $bench --corner tt -j 2 --out $trtolOut]
+    set channel [open $runs w]
+    puts $channel "commit $commit[expr {$dirty ? " with uncommitted changes" : ""}], on $date"
+    close $channel
+}
+
+# Say which commit the runs come from; a record of unknown runs is refused
+set source [string trim [read_text $runs]]
+if {$source eq ""} {
+    give_up "$runs does not say which commit the runs come from"
+}
+
+# Read a figure, or the bench's note that a harmonic lies above the band
+proc figure {text name prefix} {
+    if {![catch {trimfig::figure $text ${prefix}_$name} value]} {
+        return $value
+    }
+    if {[regexp -line "^${prefix}: $name not measured" $text]} {
+        return absent
+    }
+    give_up "the log prints no ${prefix}_$name"
+}
+
+proc cell {value} {
+    expr {$value eq "absent" ? "above the band" : [format %.2f $value]}
+}
+
+# Collect every corner's figures
+set logs [dict create]
+foreach corner $corners {
+    dict set logs $corner [read_text [file join $out spec $bench $corner command.log]]
+}
+dict set logs trtol1 [read_text [file join $trtolOut spec $bench tt command.log]]
+set settings {}
+dict for {name text} $logs {
+    set values {}
+    foreach setting {tone_bin record_clocks settle_clocks amplitude_fs tone_khz trim_code} {
+        if {[catch {trimfig::figure $text $setting} value]} {
+            give_up "$name: $value"
+        }
+        lappend values $value
+    }
+    if {[llength $settings] && [lrange $values 0 4] ne [lrange $settings 0 4]} {
+        give_up "$name converts another tone ([join $values]) than [join $settings]"
+    }
+    set settings $values
+    dict set codes $name [format %.0f [lindex $values 5]]
+}
+lassign $settings tone clocks settle amplitude kilohertz
+set decibels [format %.0f [expr {20.0 * log10($amplitude)}]]
+
+# One table a corner: transistors beside the model's mean and spread
+set sections {}
+set swingRows {}
+foreach corner $corners {
+    set text [dict get $logs $corner]
+    set rows {}
+    foreach {name label} $figures {
+        set transistors [figure $text $name transistors]
+        set cells [list $label [cell $transistors]]
+        foreach group $groups {
+            foreach statistic {mean std} {
+                if {$transistors eq "absent"} {
+                    lappend cells -
+                } else {
+                    lappend cells [format %.2f [figure $text ${name}_$statistic model_$group]]
+                }
+            }
+        }
+        lappend rows "| [join $cells { | }] |"
+    }
+    lappend sections "## $corner\n\nThe search trimmed the nominal die to code [dict get $codes $corner].\n\n| Figure | Transistors | Model without noise, mean | Spread | Model with noise, mean | Spread |\n|---|---|---|---|---|---|\n[join $rows \n]\n"
+
+    foreach output $outputs {
+        foreach side {min max} {
+            dict set swings $corner $output $side [figure $text ${output}_${side}_v transistors]
+        }
+    }
+}
+
+# Truncation tolerance at tt, against the noiseless model's record-to-record spread
+set sndr7 [figure [dict get $logs tt] sndr_db transistors]
+set sndr1 [figure [dict get $logs trtol1] sndr_db transistors]
+set spread [figure [dict get $logs tt] sndr_db_std model_noiseless]
+set difference [expr {$sndr1 - $sndr7}]
+set beyond [expr {abs($difference) > $spread}]
+set trtolRows {}
+foreach {name label} $figures {
+    lappend trtolRows "| $label | [cell [figure [dict get $logs tt] $name transistors]] | [cell [figure [dict get $logs trtol1] $name transistors]] |"
+}
+
+# Integrator swings at every corner
+set swingHead "| Output |"
+set swingRule "|---|"
+foreach corner $corners {
+    append swingHead " $corner, least (V) | $corner, greatest (V) |"
+    append swingRule "---|---|"
+}
+foreach output $outputs {
+    set line "| $output |"
+    foreach corner $corners {
+        foreach side {min max} {
+            append line " [format %.3f [dict get $swings $corner $output $side]] |"
+        }
+    }
+    lappend swingRows $line
+}
+
+# Draw the spectra at tt, once both bitstreams are there
+file mkdir $plots
+set folder [file join $out spec $bench tt]
+set caption "${decibels} dBFS tone at [format %.1f $kilohertz] kHz, [format %.0f $clocks] clocks"
+set spectra [list \
+    tone_transistors_tt.png transistors.txt "Transistors at tt, $caption" \
+    tone_model_tt.png model_noiseless_01.txt "Model without noise at tt, $caption, phase 0"]
+foreach {name bitstream title} $spectra {
+    if {![file exists [file join $folder $bitstream]]} {
+        give_up "[file join $folder $bitstream] is missing"
+    }
+}
+foreach {name bitstream title} $spectra {
+    set path [file join $folder $bitstream]
+    if {[catch {exec tclsh scripts/plot_spectrum.tcl [file join $plots $name] $path $title >@stdout 2>@stderr} message]} {
+        give_up "plot of $path failed: $message"
+    }
+}
+
+# Write the record whole, or not at all
+set verdict [expr {$beyond ? "more" : "less"}]
+set text "# Tone record
+
+This file is generated by `make tone-record` (scripts/tone_record.tcl) from runs on $source. Do not edit it by hand. To write it again from the same runs, use `tclsh scripts/tone_record.tcl --reuse`.
+
+At each corner the production search trims the nominal die at 27 C and 1.8 V, and the whole macro then converts a ${decibels} dBFS tone at bin [format %.0f $tone] ([format %.1f $kilohertz] kHz) for [format %.0f $clocks] clocks after [format %.0f $settle] settling clocks, with the found code on the static pins (`benches/tone.sp`). The view is the extracted trim core with the schematics of the other blocks. The transistors convert without noise, because ngspice devices are silent in transient. The real-number model takes its parameters from the blocks' decks at the same corner and code, and converts the same tone in 16 records whose starting phases are spread evenly over one period. It does so once without the thermal and latch noise, which is the view that the transistors should match, and once with them, as in the datasheet. The noise is a .noise estimate.
+
+Every figure comes from a Hann-windowed spectrum of the bitstream over the band up to bin [format %.0f [expr {$clocks / 64}]]. The tone and each harmonic take their bin and two on either side, and the SNR leaves both harmonics out. A harmonic above the band's last bin but two is not measured. The spread is the sample standard deviation of the 16 model records.
+
+[join $sections \n]
+## Truncation tolerance
+
+At tt the transistors convert the same tone once more with trtol 1, the setting that ngspice takes for a deck with XSPICE devices (`sweeps/tone_trtol1.toml`). The SNDR moves by [format %+.2f $difference] dB, which is $verdict than the noiseless model's spread of [format %.2f $spread] dB. The two runs trim to codes [dict get $codes tt] and [dict get $codes trtol1][expr {[dict get $codes tt] == [dict get $codes trtol1] ? "." : ", so the difference holds the change of OTA1's offset between the two codes as well."}]
+
+| Figure | xtrtol 7 | trtol 1 |
+|---|---|---|
+[join $trtolRows \n]
+
+## Integrator swings
+
+The table gives the least and greatest voltage of each integrator output over the recorded clocks of the transistor run.
+
+$swingHead
+$swingRule
+[join $swingRows \n]
+
+## Spectra at tt
+
+!\[Transistors at tt\](plots/tone_transistors_tt.png)
+
+!\[Model without noise at tt\](plots/tone_model_tt.png)
+"
+file mkdir [file dirname $record]
+set channel [open $record.part w]
+puts -nonewline $channel $text
+close $channel
+file rename -force $record.part $record
+puts "tone record: transistor SNDR at tt [format %.2f $sndr7] dB, trtol 1 [format %.2f $sndr1] dB; written to $record"
