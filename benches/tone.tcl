@@ -86,15 +86,15 @@ dict for {name extremes} [dict get $record swings] {
 if {[catch {modelbench::measure $work $code} parameters]} {
     give_up $parameters
 }
-if {[dict exists $parameters curve1] || [dict exists $parameters curve2]} {
-    puts "The model's OTAs follow the static transfer curves that the parameter decks measured."
-} else {
-    puts "The model's OTAs are linear, each its DC gain."
+if {![dict exists $parameters curve1] || ![dict exists $parameters curve2]} {
+    give_up "the parameter decks gave no static transfer curve of the OTAs"
 }
 
-# Convert the same tone in the model at evenly spaced starting phases, without
-# and with the thermal and latch noise, each record on its own seed
-set sets [dict create noiseless [dict replace $parameters noise1 0.0 noise_latch 0.0] noisy $parameters]
+# Convert the same tone in the model at evenly spaced starting phases, each
+# record on its own seed: with each OTA's DC gain alone and without noise, then
+# on the OTAs' measured curves without and with the thermal and latch noise
+set quiet [dict replace $parameters noise1 0.0 noise_latch 0.0]
+set sets [dict create linear [dict remove $quiet curve1 curve2] noiseless $quiet noisy $parameters]
 if {[catch {
     set model [modelbench::compile $work]
     dict for {group groupParameters} $sets {
@@ -120,10 +120,13 @@ if {[catch {
             set spread [spectrum::spread $measured]
             puts [format "model_%s_%s_mean = %.4f" $group $figure [dict get $spread mean]]
             puts [format "model_%s_%s_std = %.4f" $group $figure [dict get $spread std]]
+            puts [format "model_%s_%s_min = %.4f" $group $figure [tcl::mathfunc::min {*}$measured]]
+            puts [format "model_%s_%s_max = %.4f" $group $figure [tcl::mathfunc::max {*}$measured]]
         }
     }
 } message]} {
     give_up $message
 }
 puts "The transistors convert without noise, because ngspice devices are silent in transient."
+puts "The linear records give each OTA its DC gain alone. The others follow each OTA's static transfer curve."
 puts "The model's thermal and latch noise in the noisy records are .noise estimates."
