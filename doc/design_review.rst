@@ -157,8 +157,18 @@ Once every locked row was met on the extracted trim core, the plan to cut the CI
      - medium
      - The plan carries measured times. The README's bench-time table gives each bench's time with the CI run that made it. An overrun of the 30 minutes would stand in ``signoff/pending`` with its cause, and there is none, since the CI run of commit ccb3ce5 took 24 minutes.
      - README, section CI time, with the CI run of commit ccb3ce5 (24 minutes on 8 cores, the longest run 21.3 minutes).
+   * - 19
+     - A 4096-clock SNDR record cannot tell a 1 dB difference from its own scatter, and the third harmonic lands in band only for a tone at bin 21 or below.
+     - medium
+     - The tone sits at bin 17 of 4096 clocks, so both harmonics fall in band, and the record reports SNR, HD2 and HD3 beside the SNDR. Each transistor record is compared with the mean, standard deviation and range of 16 model records of the same tone and length at evenly spaced starting phases, linear and noiseless, and the same records on the OTAs' measured curves, without and with noise, stand beside them.
+     - ``make tone-record`` and its record Tone record (commit f96f023), with the spectrum code's tests in ``tests/test_spectrum.tcl``.
    * - 20
      - Every deck that holds the co-simulated logic ran with trtol 1, because ngspice cuts trtol from 7 to 1 for any XSPICE device and overrides an ``.option trtol``.
      - high
      - ``modulator.sp``, ``trim_search.sp`` and ``startup.sp`` set xtrtol=7 in their control blocks unless the run's ``.spiceinit`` sets its own, and the comparison of row 17 accepts it. A ``modulator`` deck at tt took 150,398 Newton iterations and 28,241 time points against 390,405 and 76,257 with trtol 1.
      - The comparison record of row 17; the CI run of commit ccb3ce5, 24 minutes on 8 cores against 97 to 108 before (README, section CI time).
+   * - 21
+     - The transistors convert a -6 dBFS tone 2 to 4 dB below the model, with a third harmonic at -61.3 dBc (tt) and -59.1 dBc (ss_hot).
+     - high
+     - OTA1's gain falls with its output swing, from 125 at zero to 36 at 0.5 V differential at tt, because its top source is in triode and both cascodes leave saturation at about 0.25 V a side. The model on each OTA's measured static transfer gives the same loss (54.0 dB and -59.7 dBc at ss_hot, mean of 16 records), and with OTA1's curve alone nearly all of it. Both integrators are scaled by one half with the NTF kept: Ci1 is 16 units of 250 fF a side, Cg 26 fF and Cd2 63 fF, so integrator 1 swings within about 0.3 V a side. The tone record then gives 58.70 dB and -76.3 dBc at ss_hot, within the linear model records' 59.49 +- 1.01 dB and below their -70.7 dBc floor. At tt it gives 47.96 dB, because the latch's output rose once at a falling clock edge and the DAC took the wrong sign for one phase (design note Latch output at the falling clock edge), so the tt record stays open in ``signoff/pending``. The model now takes each OTA's curve from a DC sweep of its loop testbench at the row's corner, and the SNDR row is judged on it.
+     - Tone record at tt and ss_hot (commit f96f023); design note OTA1 gain against output swing; ``model.sndr_linear_db`` and ``model_dc.agreement_linear_pct`` beside the rows' figures in CI.

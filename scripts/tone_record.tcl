@@ -94,7 +94,10 @@ proc figure {text name prefix} {
 }
 
 proc cell {value} {
-    expr {$value eq "absent" ? "above the band" : [format %.2f $value]}
+    if {$value eq "absent"} {
+        return "above the band"
+    }
+    return [format %.2f $value]
 }
 
 # Collect every corner's figures
@@ -207,20 +210,24 @@ foreach output $outputs {
     lappend swingRows $line
 }
 
-# Draw the spectra at tt, once both bitstreams are there
+# Draw the transistor spectrum of each corner and the linear model's at tt,
+# once every bitstream is there
 file mkdir $plots
-set folder [file join $out spec $bench tt]
 set caption "${decibels} dBFS tone at [format %.1f $kilohertz] kHz, [format %.0f $clocks] clocks"
-set spectra [list \
-    tone_transistors_tt.png transistors.txt "Transistors at tt, $caption" \
-    tone_model_tt.png model_linear_01.txt "Linear model without noise at tt, $caption, phase 0"]
-foreach {name bitstream title} $spectra {
-    if {![file exists [file join $folder $bitstream]]} {
-        give_up "[file join $folder $bitstream] is missing"
+set spectra {}
+set images {}
+foreach corner $corners {
+    lappend spectra tone_transistors_$corner.png [file join $out spec $bench $corner transistors.txt] "Transistors at $corner, $caption"
+    lappend images "!\[Transistors at $corner\](plots/tone_transistors_$corner.png)"
+}
+lappend spectra tone_model_tt.png [file join $out spec $bench tt model_linear_01.txt] "Linear model without noise at tt, $caption, phase 0"
+lappend images "!\[Linear model without noise at tt\](plots/tone_model_tt.png)"
+foreach {name path title} $spectra {
+    if {![file exists $path]} {
+        give_up "$path is missing"
     }
 }
-foreach {name bitstream title} $spectra {
-    set path [file join $folder $bitstream]
+foreach {name path title} $spectra {
     if {[catch {exec tclsh scripts/plot_spectrum.tcl [file join $plots $name] $path $title >@stdout 2>@stderr} message]} {
         give_up "plot of $path failed: $message"
     }
@@ -248,11 +255,9 @@ $swingHead
 $swingRule
 [join $swingRows \n]
 
-## Spectra at tt
+## Spectra
 
-!\[Transistors at tt\](plots/tone_transistors_tt.png)
-
-!\[Linear model without noise at tt\](plots/tone_model_tt.png)
+[join $images "\n\n"]
 "
 file mkdir [file dirname $record]
 set channel [open $record.part w]
