@@ -32,4 +32,4 @@ The tone record on commit f96f023 (`make tone-record`, record Tone record) gives
 
 At tt the same record gives 47.96 dB, because of one wrong DAC charge at clock 3626 (design note Latch output at the falling clock edge), which raises the in-band floor and with it both harmonic bins to -58.8 dBc. A run of the same circuit and tone at tt, in a deck equivalent to the record's but with 78 settling clocks in place of 64, run outside the project, saw no such event and gave 57.81 dB with the third harmonic at -72.4 dBc and the second at -81.5 dBc, against 59.56 +- 0.93 dB for the linear records at tt. That is 1.8 standard deviations below their mean, within their range of 57.32 to 61.73 dB. The tt record stays open in `signoff/pending` until the glitch is understood.
 
-Every row was run again at the four corners in CI (@CI@). OTA1's unity-gain frequency rose from 133.0 to @UGF@ MHz at ss_hot, because Ci1 raises its feedback factor in the integrating phase, and the other rows moved by less than their margins (README, section Results).
+Every row was run again at the four corners in CI (the CI run of commit 20a093b). OTA1's unity-gain frequency rose from 133.0 to 144.0 MHz at ss_hot, because Ci1 raises its feedback factor in the integrating phase, and the other rows moved by less than their margins (README, section Results).
