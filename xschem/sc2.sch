@@ -10,8 +10,8 @@ T {OTA1 output swing} 320 175 0 0 0.2 0.2 {}
 T {As tsp} 320 315 0 0 0.2 0.2 {}
 T {2 units of 125 fF} 1000 0 0 0 0.2 0.2 {}
 T {DAC capacitor Cd2p} 100 470 0 0 0.4 0.4 {}
-T {Half of tsp,
-Cd2 is half a unit} 320 685 0 0 0.2 0.2 {}
+T {Half of tsp, sized for one unit,
+so Cd2 at half a unit settles faster} 320 685 0 0 0.2 0.2 {}
 T {DAC to vdd, 63 fF} 771 646 0 0 0.2 0.2 {}
 T {DAC to vss} 771 746 0 0 0.2 0.2 {}
 T {63 fF, so that Cd2/Ci2 is 0.125
@@ -24,8 +24,8 @@ T {OTA1 output swing} 320 1055 0 0 0.2 0.2 {}
 T {As tsn} 320 1195 0 0 0.2 0.2 {}
 T {2 units of 125 fF} 1000 880 0 0 0.2 0.2 {}
 T {DAC capacitor Cd2n} 100 1350 0 0 0.4 0.4 {}
-T {Half of tsn,
-Cd2 is half a unit} 320 1565 0 0 0.2 0.2 {}
+T {Half of tsn, sized for one unit,
+so Cd2 at half a unit settles faster} 320 1565 0 0 0.2 0.2 {}
 T {DAC to vdd, 63 fF} 771 1526 0 0 0.2 0.2 {}
 T {DAC to vss} 771 1626 0 0 0.2 0.2 {}
 T {63 fF, so that Cd2/Ci2 is 0.125
