@@ -129,7 +129,7 @@ Each transient starts with `en` low and runs the production sequence of the macr
 | `dvdd` | supply | Supply of the logic and the clock generator, same range |
 | `vinp`, `vinn` | input | Differential input, common mode VDD/2, full scale +-VDD differential |
 | `clk` | input | 20 MHz clock |
-| `iref` | input | 10 uA reference current, sunk by the macro |
+| `iref` | input | 10 uA reference current, sunk by the macro. Every figure assumes exactly 10 uA, constant over temperature and supply. It sets the ladder current, so the trim range and the correction of a held code scale with it |
 | `en` | input | High to run; low powers the bias and the latch preamplifier down, resets every CMFB and integrator node and holds `bs` high |
 | `rst_n` | input | Logic reset, active low |
 | `trim_en` | input | High selects trim mode |

@@ -31,7 +31,7 @@ The trim core (OTA1, the ladder and both mirrors) is drawn in Magic and measures
 | `dvdd` | supply | Supply of the logic and the clock generator, same range |
 | `vinp`, `vinn` | input | Differential input, common mode VDD/2, full scale +-VDD differential |
 | `clk` | input | 20 MHz clock |
-| `iref` | input | 10 uA reference current, sunk by the macro; it sets the ladder current |
+| `iref` | input | 10 uA reference current, sunk by the macro. Every figure assumes exactly 10 uA, constant over temperature and supply. It sets the ladder current, so the trim range and the correction of a held code scale with it |
 | `en` | input | High to run. Low powers down the bias and the latch's preamplifier, resets every CMFB and integrator node and holds `bs` high |
 | `rst_n` | input | Logic reset, active low |
 | `trim_en` | input | High selects trim mode |
@@ -42,11 +42,11 @@ The trim core (OTA1, the ladder and both mirrors) is drawn in Magic and measures
 
 ## Electrical characteristics
 
-Conditions: the corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.71 V, high resistors and capacitors), ss_hot (85 C, 1.71 V, high) and ff_cold (-40 C, 1.89 V, low). The view says where a figure comes from. The trim core is always its extracted layout (capacitance only), and every other block is its schematic with junction areas and estimated wire loads. Mismatch figures are the worst of the samples named. Each run is listed under the table.
+Conditions: the corners are tt (27 C, 1.8 V), ss_cold (-40 C, 1.71 V, high resistors and capacitors), ss_hot (85 C, 1.71 V, high) and ff_cold (-40 C, 1.89 V, low). In every testbench `iref` is an ideal 10 uA source, constant over temperature and supply, beside a 10 Mohm resistor from vdd or a 100 Mohm resistor to ground. The view says where a figure comes from. The trim core is always its extracted layout (capacitance only), and every other block is its schematic with junction areas and estimated wire loads. Mismatch figures are the worst of the samples named. Each run is listed under the table.
 
 | Parameter | Condition | Min | Typ | Max | Limit | View | Run |
 |---|---|---|---|---|---|---|---|
-| DC error at +-0.25 FS, 256-clock triangular average | all four corners | 0.170 % FS (ss_cold) | 0.194 % FS | 0.218 % FS (ss_hot) | at most 1 % FS | transistors | 2 |
+| DC error at +-0.25 FS, 256-clock triangular average | all four corners, code found by the search at 27 C and 1.8 V | 0.170 % FS (ss_cold) | 0.194 % FS | 0.218 % FS (ss_hot) | at most 1 % FS | transistors | 2 |
 | Supply current, vdd and dvdd | tt, converting | | 1.989 mA | | at most 3.3 mA | transistors | 2 |
 | Latch current with `en` low | tt, 8 samples | 1.5 nA | | 1.9 nA | | schematic | 1 |
 | OTA1 unity-gain frequency with its integrator load | all four corners, codes 0, 64, 127 | 144.0 MHz (ss_hot) | 180.8 MHz | 238.6 MHz (ff_cold) | at least 100 MHz | extracted | 2 |
